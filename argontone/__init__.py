@@ -1,0 +1,1 @@
+"""argon-tone measurements, production trim and command benches."""

@@ -1,0 +1,136 @@
+"""Frequency-response measurements of the bandpass: centre frequency, gain and band edges.
+
+The centre frequency is the peak of |H|, found on the simulated grid and refined by a parabola
+through the three points around the peak in log-frequency.
+"""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """The data cannot give the figure asked for."""
+
+
+def read_response(path):
+    """Read an ngspice `wrdata` file of one complex vector: frequency, real, imaginary."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if table.shape[0] == 0 or table.shape[1] != 3:
+        raise MeasurementError(f"{path}: expected three columns, got shape {table.shape}")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def check_sweep(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response)
+    if frequency.ndim != 1 or frequency.size < 5 or response.shape != frequency.shape:
+        raise MeasurementError("a sweep needs at least five points and one response value for each")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasurementError("the sweep holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must be positive and rising")
+    return frequency, response
+
+
+def peak(frequency, response):
+    """Centre frequency and gain at the peak of |H|."""
+    frequency, response = check_sweep(frequency, response)
+    magnitude = np.abs(response)
+    index = int(np.argmax(magnitude))
+    if index == 0 or index == magnitude.size - 1:
+        raise MeasurementError("the peak lies at the edge of the sweep")
+
+    # Parabola in log f through the peak and its neighbours
+    x = np.log(frequency[index - 1:index + 2])
+    y = magnitude[index - 1:index + 2]
+    denominator = (x[0] - x[1]) * (x[0] - x[2]) * (x[1] - x[2])
+    a = (x[2] * (y[1] - y[0]) + x[1] * (y[0] - y[2]) + x[0] * (y[2] - y[1])) / denominator
+    b = (x[2] ** 2 * (y[0] - y[1]) + x[1] ** 2 * (y[2] - y[0]) + x[0] ** 2 * (y[1] - y[2])) / denominator
+    c = y[1] - a * x[1] ** 2 - b * x[1]
+    if a >= 0:
+        return float(frequency[index]), float(magnitude[index])
+    x_peak = -b / (2 * a)
+    x_peak = min(max(x_peak, x[0]), x[2])
+    return float(math.exp(x_peak)), float(a * x_peak ** 2 + b * x_peak + c)
+
+
+def _crossing(frequency, magnitude, level, start, step):
+    index = start
+    while 0 <= index + step < magnitude.size:
+        here, there = magnitude[index], magnitude[index + step]
+        if (here - level) * (there - level) <= 0 and here != there:
+            share = (here - level) / (here - there)
+            log_f = math.log(frequency[index]) + share * (math.log(frequency[index + step]) - math.log(frequency[index]))
+            return math.exp(log_f)
+        index += step
+    return None
+
+
+def band_edges(frequency, response):
+    """Lower and upper -3 dB frequencies around the peak."""
+    frequency, response = check_sweep(frequency, response)
+    magnitude = np.abs(response)
+    index = int(np.argmax(magnitude))
+    level = magnitude[index] / math.sqrt(2.0)
+    lower = _crossing(frequency, magnitude, level, index, -1)
+    upper = _crossing(frequency, magnitude, level, index, +1)
+    if lower is None or upper is None:
+        raise MeasurementError("a -3 dB band edge lies outside the sweep")
+    if not lower < upper:
+        raise MeasurementError("band edges are out of order")
+    return lower, upper
+
+
+def bandpass(frequency, response):
+    """All figures of one sweep: f0, gain at f0, band edges, bandwidth and Q."""
+    f0, gain = peak(frequency, response)
+    lower, upper = band_edges(frequency, response)
+    if not lower < f0 < upper:
+        raise MeasurementError("the peak does not lie between its band edges")
+    return {
+        "f0": f0,
+        "gain": gain,
+        "f_lower": lower,
+        "f_upper": upper,
+        "bandwidth": upper - lower,
+        "q": f0 / (upper - lower),
+    }
+
+
+def largest_deviation_pct(values, reference):
+    """Largest |value / reference - 1| in percent, and the key where it occurs."""
+    if not values:
+        raise MeasurementError("no values to compare")
+    if not (reference > 0 and math.isfinite(reference)):
+        raise MeasurementError("the reference must be positive and finite")
+    worst_key, worst = None, -1.0
+    for key, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"value at {key} is missing")
+        deviation = abs(value / reference - 1.0) * 100.0
+        if deviation > worst:
+            worst_key, worst = key, deviation
+    return worst, worst_key
+
+
+def overshoot_pct(time, value, step_time):
+    """Overshoot of a step response beyond its final value, as a share of the step; 0 when there is none."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 10 or not np.all(np.isfinite(value)):
+        raise MeasurementError("the step response is empty or holds a value that is not finite")
+    before = value[time < step_time]
+    after = value[time >= step_time]
+    if before.size == 0 or after.size < 5:
+        raise MeasurementError("the response does not span the step")
+    initial = before[-1]
+    final = float(np.mean(after[-max(3, after.size // 20):]))
+    change = final - initial
+    if abs(change) <= 1e-12 * max(1.0, abs(final)):
+        raise MeasurementError("the response shows no step")
+    beyond = (after - final) / change
+    return max(0.0, float(beyond.max()) * 100.0)

@@ -1,0 +1,45 @@
+"""Command bench `thd`: THD at f0 for a 50 mVpp input at the trimmed code.
+
+The part is trimmed as in production (2.5 V, 27 C); the tone then runs at the corner's supply and
+temperature, at the pilot frequency that the trim centres f0 on.
+"""
+
+import sys
+
+from . import distortion, measure, spice, trim
+from .trim_bench import TRIM_TEMP, TRIM_VDD, measure_at
+
+SOURCE = f"VSOURCE source 0 dc 0 sin(0 25m {trim.TARGET_HZ})"
+PERIODS = 4
+
+
+def main():
+    mid = measure_at("trim_code32", trim.MID_CODE, TRIM_VDD, (TRIM_TEMP,))[TRIM_TEMP]
+    code = trim.production_code(mid["f0"])
+    print(f"trim_code = {code}")
+
+    deck = "\n".join([
+        "* argon_tone thd bench",
+        ".option method=gear reltol=1e-4",
+        spice.header(),
+        spice.circuit(code, SOURCE),
+        ".control",
+        "set wr_singlescale",
+        "save v(out)",
+        "tran 1n 16u",
+        "wrdata thd.txt v(out)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    path = spice.run("thd", deck, ["thd.txt"])[0]
+    time, value = distortion.read_waveform(path)
+    print(f"thd_pct = {distortion.thd_pct(time, value, trim.TARGET_HZ, PERIODS):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, trim.TrimError, spice.SimulationError, OSError) as error:
+        print(f"thd: {error}", file=sys.stderr)
+        sys.exit(1)

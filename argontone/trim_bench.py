@@ -1,0 +1,70 @@
+"""Command bench `trim`: trim at 2.5 V and 27 C, then f0, gain and drift at the trimmed code.
+
+Prints f0_error_pct at the row's supply and 27 C, gain at -40, 27 and 95 C, and drift_pct.
+"""
+
+import os
+import sys
+
+from . import measure, spice, trim
+
+TRIM_VDD = 2.5
+TRIM_TEMP = 27
+TEMPERATURES = (27, -40, 95)
+SWEEP = "ac dec 200 100k 10meg"
+SOURCE = "VSOURCE source 0 dc 0 ac 1"
+
+
+def sweep_deck(code, vdd, temperatures):
+    lines = [
+        "* argon_tone trim bench",
+        spice.header(temp=TRIM_TEMP, vdd=vdd),
+        spice.circuit(code, SOURCE),
+        ".control",
+    ]
+    for temperature in temperatures:
+        lines += [
+            f"option temp={temperature}",
+            SWEEP,
+            "let h = v(out)/v(in)",
+            f"wrdata ac_{temperature}.txt h",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_at(name, code, vdd, temperatures):
+    outputs = [f"ac_{temperature}.txt" for temperature in temperatures]
+    paths = spice.run(name, sweep_deck(code, vdd, temperatures), outputs)
+    return {
+        temperature: measure.bandpass(*measure.read_response(path))
+        for temperature, path in zip(temperatures, paths)
+    }
+
+
+def main():
+    vdd = float(spice.environment("SIGNOFF_VDD"))
+
+    # Production trim
+    mid = measure_at("trim_code32", trim.MID_CODE, TRIM_VDD, (TRIM_TEMP,))[TRIM_TEMP]
+    code = trim.production_code(mid["f0"])
+    print(f"f0_code32_hz = {mid['f0']:.6g}")
+    print(f"trim_code = {code}")
+
+    # Trimmed part over temperature
+    figures = measure_at("trimmed", code, vdd, TEMPERATURES)
+    f0_room = figures[TRIM_TEMP]["f0"]
+    print(f"f0_error_pct = {(f0_room / trim.TARGET_HZ - 1.0) * 100.0:.4f}")
+    for temperature in TEMPERATURES:
+        print(f"gain = {figures[temperature]['gain']:.5f}")
+    drift, _ = measure.largest_deviation_pct(
+        {temperature: figures[temperature]["f0"] for temperature in TEMPERATURES}, f0_room)
+    print(f"drift_pct = {drift:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, trim.TrimError, spice.SimulationError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
