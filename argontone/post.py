@@ -1,8 +1,7 @@
 """Figures from the runs of the deck benches, read from $SIGNOFF_DIR.
 
-    python3 -m argontone.post response f0, gain and bandwidth at code 32
     python3 -m argontone.post tone     gain of the whole-circuit transient
-    python3 -m argontone.post sweep    trim range and steps over the 64 codes
+    python3 -m argontone.post step     overshoot of each loop after a small step
 """
 
 import sys
@@ -10,17 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import distortion, measure, spice, trim
+from . import distortion, measure, spice
 
 TONE_HZ = 1.154e6
-
-
-def response(folder):
-    figures = measure.bandpass(*measure.read_response(folder / "response.txt"))
-    print(f"f0_mhz = {figures['f0'] / 1e6:.5f}")
-    print(f"gain_f0 = {figures['gain']:.5f}")
-    print(f"bandwidth_mhz = {figures['bandwidth'] / 1e6:.5f}")
-    print(f"q = {figures['q']:.4f}")
 
 
 def tone(folder):
@@ -39,23 +30,27 @@ def tone(folder):
     print(f"thd_out_pct = {distortion.thd_pct(time, output, TONE_HZ):.4f}")
 
 
-def sweep(folder):
-    f0 = []
-    for code in trim.CODES:
-        figures = measure.bandpass(*measure.read_response(folder / f"sweep_{code}.txt"))
-        f0.append(figures["f0"])
-    f0 = np.array(f0)
-    steps = (f0[1:] / f0[:-1] - 1.0) * 100.0
-    mid = f0[trim.MID_CODE]
-    print(f"f0_code32_hz = {mid:.6g}")
-    print(f"ratio_code0 = {f0[0] / mid:.5f}")
-    print(f"ratio_code63 = {f0[-1] / mid:.5f}")
-    print(f"step_min_pct = {steps.min():.4f}")
-    print(f"step_max_pct = {steps.max():.4f}")
+# loop: (column of step.txt, step time, end of its window), as bench/step.sp applies them
+STEPS = {"ptat": (1, 50e-6, 70e-6), "vref": (2, 70e-6, 85e-6), "conveyor": (3, 85e-6, 100e-6)}
+
+
+def step(folder):
+    try:
+        table = np.loadtxt(folder / "step.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"cannot read step.txt: {error}") from error
+    if table.shape[1] != 4:
+        raise measure.MeasurementError(f"step.txt: expected time and three loops, got shape {table.shape}")
+    time = table[:, 0]
+    for loop, (column, start, end) in STEPS.items():
+        window = (time > start - 5e-6) & (time <= end)
+        overshoot = measure.overshoot_pct(time[window], table[window, column], start)
+        print(f"overshoot_pct = {overshoot:.3f}")
+        print(f"{loop}: {overshoot:.3f} %", file=sys.stderr)
 
 
 def main(argv):
-    commands = {"response": response, "tone": tone, "sweep": sweep}
+    commands = {"tone": tone, "step": step}
     if len(argv) != 2 or argv[1] not in commands:
         print(__doc__, file=sys.stderr)
         return 2

@@ -20,7 +20,7 @@ def environment(name):
 
 
 def header(temp=None, vdd=None):
-    """The corner's header, with its temperature and supply replaced where asked."""
+    """The corner's header, with its temperature and supply replaced where given."""
     text = Path(environment("SIGNOFF_HEADER")).read_text()
     if temp is not None:
         text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
@@ -37,12 +37,16 @@ SUPPLY = "VSUPPLY vdd 0 {vdd}"
 LOGIC = "VLOGIC vddd 0 {vddd}"
 ENABLE = "EEN en 0 vddd 0 1"
 
+# Power-up: both supplies ramp from 0 in 5 us and every node starts at 0 V (uic)
+RAMP_SUPPLY = "VSUPPLY vdd 0 dc {vdd} pwl(0 0 5u {vdd})"
+RAMP_LOGIC = "VLOGIC vddd 0 dc {vddd} pwl(0 0 5u {vddd})"
+SETTLED = "40u"
+
 
 def circuit(code, source, supply=SUPPLY, logic=LOGIC, enable=ENABLE):
     """The IP in its fixture; supplies default to the header's parameters and EN to VDDD."""
     return "\n".join([
         f".include {environment('SIGNOFF_NETLIST')}",
-        f".include {ROOT / 'ip' / 'argon_tone.spice'}",
         f".param code={int(code)}",
         supply,
         logic,
@@ -71,3 +75,40 @@ def run(name, deck, outputs):
     if missing:
         raise SimulationError(f"{name} wrote no {', '.join(missing)}")
     return paths
+
+
+def power_up_nodeset(name, code, source, temp=None, vdd=None):
+    """Node voltages 40 us after a power-up ramp, as .nodeset lines for an operating point.
+
+    The whole circuit's operating point is found from the state it powers up into, so that a
+    self-biased block cannot be solved into a state that the part never reaches.
+    """
+    deck = "\n".join([
+        f"* argon_tone power-up for {name}",
+        header(temp=temp, vdd=vdd),
+        circuit(code, source, RAMP_SUPPLY, RAMP_LOGIC),
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"tran 5n {SETTLED} 39.9u 5n uic",
+        f"wrdata {name}_settled.txt all",
+        ".endc",
+        ".end",
+        "",
+    ])
+    path = run(f"{name}_power_up", deck, [f"{name}_settled.txt"])[0]
+    with path.open() as table:
+        names = table.readline().split()
+        last = None
+        for last in table:
+            pass
+    if last is None:
+        raise SimulationError(f"{path.name} holds no time point")
+    values = last.split()
+    if len(values) != len(names):
+        raise SimulationError(f"{path.name}: {len(names)} names but {len(values)} values")
+    lines = [f".nodeset v({node})={float(value):.9g}" for node, value in zip(names, values)
+             if node != "time" and "#" not in node]
+    if not any("xdut.x)" in line for line in lines):
+        raise SimulationError(f"{path.name} holds no voltage of the IP's nodes")
+    return "\n".join(lines)

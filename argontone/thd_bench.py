@@ -1,7 +1,7 @@
 """Command bench `thd`: THD at f0 for a 50 mVpp input at the trimmed code.
 
 The part is trimmed as in production (2.5 V, 27 C); the tone then runs at the corner's supply and
-temperature, at the pilot frequency that the trim centres f0 on.
+temperature, at the pilot frequency that the trim centres f0 on, from power-up.
 """
 
 import sys
@@ -20,13 +20,12 @@ def main():
 
     deck = "\n".join([
         "* argon_tone thd bench",
-        ".option method=gear reltol=1e-4",
         spice.header(),
-        spice.circuit(code, SOURCE),
+        spice.circuit(code, SOURCE, spice.RAMP_SUPPLY, spice.RAMP_LOGIC),
         ".control",
         "set wr_singlescale",
         "save v(out)",
-        "tran 1n 16u",
+        "tran 1n 40u 30u 2n uic",
         "wrdata thd.txt v(out)",
         ".endc",
         ".end",

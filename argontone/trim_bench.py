@@ -15,31 +15,28 @@ SWEEP = "ac dec 200 100k 10meg"
 SOURCE = "VSOURCE source 0 dc 0 ac 1"
 
 
-def sweep_deck(code, vdd, temperatures):
-    lines = [
-        "* argon_tone trim bench",
-        spice.header(temp=TRIM_TEMP, vdd=vdd),
+def response(name, code, vdd, temperature):
+    """IN to OUT around the operating point that the part powers up into."""
+    nodeset = spice.power_up_nodeset(name, code, SOURCE, temp=temperature, vdd=vdd)
+    deck = "\n".join([
+        f"* argon_tone {name}",
+        spice.header(temp=temperature, vdd=vdd),
         spice.circuit(code, SOURCE),
+        nodeset,
         ".control",
-    ]
-    for temperature in temperatures:
-        lines += [
-            f"option temp={temperature}",
-            SWEEP,
-            "let h = v(out)/v(in)",
-            f"wrdata ac_{temperature}.txt h",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        SWEEP,
+        "let h = v(out)/v(in)",
+        f"wrdata {name}.txt h",
+        ".endc",
+        ".end",
+        "",
+    ])
+    path = spice.run(name, deck, [f"{name}.txt"])[0]
+    return measure.bandpass(*measure.read_response(path))
 
 
 def measure_at(name, code, vdd, temperatures):
-    outputs = [f"ac_{temperature}.txt" for temperature in temperatures]
-    paths = spice.run(name, sweep_deck(code, vdd, temperatures), outputs)
-    return {
-        temperature: measure.bandpass(*measure.read_response(path))
-        for temperature, path in zip(temperatures, paths)
-    }
+    return {temperature: response(f"{name}_{temperature}", code, vdd, temperature) for temperature in temperatures}
 
 
 def main():

@@ -1,7 +1,8 @@
 """Command bench `vce`: largest collector-emitter voltage of any npn13G2.
 
-Operating points with EN high and low, and transients of the supply ramp, EN falling, EN rising with C2
-discharged, VDDD removed with EN high and VDDD returning. One vce_max line for each event.
+Transients from 0 V on every node through a 10 us supply ramp to a settled state with EN high and with
+EN low, and then EN falling, EN rising with C2 discharged, VDDD removed with EN high and VDDD returning.
+One vce_max line for each event, and the same figure under the event's own name.
 """
 
 import re
@@ -13,32 +14,32 @@ import numpy as np
 from . import measure, spice
 
 SOURCE = "VSOURCE source 0 dc 0"
-SETTLED_VDD = spice.SUPPLY
-SETTLED_VDDD = spice.LOGIC
-EN_HIGH = spice.ENABLE
+RAMP = "VSUPPLY vdd 0 pwl(0 0 10u {vdd})"
+LOGIC_ON = "VLOGIC vddd 0 {vddd}"
+EN_FOLLOWS = "VENABLE enable 0 {level}\nBEN en 0 v=v(vddd)*v(enable)"
+RUN = "tran 5n 80u 0 5n uic"
 
-# event: (supply, logic supply, EN, analysis)
+# Every event starts from 0 V on every node with a 10 us VDD ramp; the event itself is at 40 us.
+# event: (logic supply, EN control from 0 to 1)
 EVENTS = {
-    "en_high": (SETTLED_VDD, SETTLED_VDDD, EN_HIGH, "op"),
-    "en_low": (SETTLED_VDD, SETTLED_VDDD, "VEN en 0 0", "op"),
-    "ramp": ("VSUPPLY vdd 0 pwl(0 0 10u {vdd})", SETTLED_VDDD, EN_HIGH, "tran 20n 40u"),
-    "en_fall": (SETTLED_VDD, SETTLED_VDDD, "VEN en 0 pwl(0 {vddd} 10u {vddd} 10.02u 0)", "tran 20n 30u"),
-    "en_rise": (SETTLED_VDD, SETTLED_VDDD, "VEN en 0 pwl(0 0 5u 0 5.02u {vddd})", "tran 20n 30u"),
-    "vddd_off": (SETTLED_VDD, "VLOGIC vddd 0 pwl(0 {vddd} 10u {vddd} 11u 0)", EN_HIGH, "tran 20n 40u"),
-    "vddd_on": (SETTLED_VDD, "VLOGIC vddd 0 pwl(0 0 5u 0 6u {vddd})", EN_HIGH, "tran 20n 40u"),
+    "en_high": (LOGIC_ON, "1"),
+    "en_low": (LOGIC_ON, "0"),
+    "en_fall": (LOGIC_ON, "pwl(0 1 40u 1 40.02u 0)"),
+    "en_rise": (LOGIC_ON, "pwl(0 0 40u 0 40.02u 1)"),
+    "vddd_off": ("VLOGIC vddd 0 pwl(0 {vddd} 40u {vddd} 41u 0)", "1"),
+    "vddd_on": ("VLOGIC vddd 0 pwl(0 0 40u 0 41u {vddd})", "1"),
 }
 
 TRANSISTOR = re.compile(r"^\s*\d+\s*:\s*(q\.\S*npn13g2\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 
 
-def deck(supply, logic, enable, analysis, lines):
+def deck(logic, enable, lines):
     return "\n".join([
         "* argon_tone vce bench",
-        ".option method=gear reltol=1e-4",
         spice.header(),
-        spice.circuit(32, SOURCE, supply, logic, enable),
+        spice.circuit(32, SOURCE, RAMP, logic, EN_FOLLOWS.format(level=enable)),
         ".control",
-        *lines(analysis),
+        *lines,
         ".endc",
         ".end",
         "",
@@ -47,7 +48,7 @@ def deck(supply, logic, enable, analysis, lines):
 
 def transistors():
     """Every npn13G2 of the flattened circuit, with its collector and emitter nodes."""
-    spice.run("vce_listing", deck(*EVENTS["en_high"][:3], "op", lambda analysis: ["listing e"]), [])
+    spice.run("vce_listing", deck(*EVENTS["en_high"], ["listing e", "quit 0"]), [])
     log = (Path(spice.environment("SIGNOFF_DIR")) / "vce_listing.log").read_text()
     found = {}
     for line in log.splitlines():
@@ -61,19 +62,15 @@ def transistors():
 
 
 def event_lines(devices, output):
-    def lines(analysis):
-        body = ["set wr_singlescale"]
-        if analysis != "op":
-            body.append("save " + " ".join(sorted({f"v({node})" for pair in devices.values() for node in pair if node != "0"})))
-        body.append(analysis)
-        names = []
-        for index, (collector, emitter) in enumerate(devices.values()):
-            terms = [f"v({node})" if node != "0" else "0" for node in (collector, emitter)]
-            body.append(f"let vce{index} = {terms[0]} - {terms[1]}")
-            names.append(f"vce{index}")
-        body.append(f"wrdata {output} " + " ".join(names))
-        return body
-    return lines
+    nodes = sorted({node for pair in devices.values() for node in pair if node != "0"})
+    body = ["set wr_singlescale", "save " + " ".join(f"v({node})" for node in nodes), RUN]
+    names = []
+    for index, (collector, emitter) in enumerate(devices.values()):
+        terms = [f"v({node})" if node != "0" else "0" for node in (collector, emitter)]
+        body.append(f"let vce{index} = {terms[0]} - {terms[1]}")
+        names.append(f"vce{index}")
+    body.append(f"wrdata {output} " + " ".join(names))
+    return body
 
 
 def largest(path, devices):
@@ -91,11 +88,12 @@ def largest(path, devices):
 def main():
     devices = transistors()
     print(f"npn_count = {len(devices)}")
-    for name, (supply, logic, enable, analysis) in EVENTS.items():
+    for name, (logic, enable) in EVENTS.items():
         output = f"vce_{name}.txt"
-        path = spice.run(f"vce_{name}", deck(supply, logic, enable, analysis, event_lines(devices, output)), [output])[0]
+        path = spice.run(f"vce_{name}", deck(logic, enable, event_lines(devices, output)), [output])[0]
         value, device = largest(path, devices)
         print(f"vce_max = {value:.4f}")
+        print(f"vce_{name} = {value:.4f}")
         print(f"{name}: {value:.4f} V at {device}", file=sys.stderr)
 
 

@@ -17,4 +17,5 @@ CLOAD out 0 2p
 RLOAD out 0 100k
 
 * IP
+.include ip/argon_tone.spice
 XDUT in out trim0 trim1 trim2 trim3 trim4 trim5 en vdd vddd 0 argon_tone

@@ -3,9 +3,9 @@ argon_tone tone: whole-circuit transient, 50 mVpp at 1.154 MHz, code 32
 * Options
 .option method=gear reltol=1e-4
 
-* Supplies and pins
-VSUPPLY vdd 0 {vdd}
-VLOGIC vddd 0 {vddd}
+* Supplies and pins; power-up from 0 V in 5 us, every node starting at 0 V
+VSUPPLY vdd 0 pwl(0 0 5u {vdd})
+VLOGIC vddd 0 pwl(0 0 5u {vddd})
 EEN en 0 vddd 0 1
 VSOURCE source 0 dc 0 sin(0 25m 1.154meg)
 
@@ -17,7 +17,7 @@ VSOURCE source 0 dc 0 sin(0 25m 1.154meg)
 .control
 set wr_singlescale
 save v(in) v(out)
-tran 2n 16u
+tran 2n 40u 30u 5n uic
 wrdata tone.txt v(in) v(out)
 .endc
 .end

@@ -1,0 +1,52 @@
+"""Command bench `sweep`: f0 at all 64 codes, at the corner's supply and temperature.
+
+The operating point of each code starts from the state the part powers up into at code 32.
+Prints ratio_code0, ratio_code63, step_min_pct and step_max_pct.
+"""
+
+import sys
+
+import numpy as np
+
+from . import measure, spice, trim
+from .trim_bench import SOURCE, SWEEP
+
+
+def main():
+    nodeset = spice.power_up_nodeset("sweep", trim.MID_CODE, SOURCE)
+    lines = [
+        "* argon_tone sweep bench",
+        spice.header(),
+        spice.circuit(trim.MID_CODE, SOURCE),
+        nodeset,
+        ".control",
+    ]
+    for code in trim.CODES:
+        lines += [
+            f"alterparam code={code}",
+            "reset",
+            SWEEP,
+            "let h = v(out)/v(in)",
+            f"wrdata sweep_{code}.txt h",
+        ]
+    lines += [".endc", ".end", ""]
+    paths = spice.run("sweep", "\n".join(lines), [f"sweep_{code}.txt" for code in trim.CODES])
+
+    f0 = np.array([measure.bandpass(*measure.read_response(path))["f0"] for path in paths])
+    steps = (f0[1:] / f0[:-1] - 1.0) * 100.0
+    mid = f0[trim.MID_CODE]
+    print(f"f0_code32_hz = {mid:.6g}")
+    print(f"ratio_code0 = {f0[0] / mid:.5f}")
+    print(f"ratio_code63 = {f0[-1] / mid:.5f}")
+    print(f"step_min_pct = {steps.min():.4f}")
+    print(f"step_max_pct = {steps.max():.4f}")
+    (spice.Path(spice.environment("SIGNOFF_DIR")) / "f0_by_code.txt").write_text(
+        "".join(f"{code} {value:.6g}\n" for code, value in zip(trim.CODES, f0)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, spice.SimulationError, OSError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,51 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again by a second reading of the plan and
+the specification. Each finding below names its failing case, how bad it was, what was changed and
+which run now covers it. Rows named here are rows of ``signoff/argon_tone.toml`` or of the locked
+limits it includes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At fast_hot a PMOS mirror node puts the 8x PTAT NPN's collector near 2.1 V over an emitter
+       at 68 mV, so VCE is about 2.0 V against 1.5 V.
+     - high
+     - Both PTAT collectors sit under sg13_hv NMOS cascodes whose gate is one VGS above a VBE,
+       so each collector stays near one VBE (``ptat``).
+     - row npn_vce (bench ``vce``) at every corner
+   * - R2
+     - A VREF that follows VBE falls to about 0.85 V at fast_hot and the pull-up NPN on a Z-mirror
+       input sees up to 1.6 V.
+     - high
+     - VREF is a flat VBE plus PTAT reference with a feedback follower (``vref``), and the pull-up
+       pair's collector sits under an npn13G2 cascode whose base follows X (``cccii``).
+     - rows npn_vce and vref_level (bench ``references``), and the headroom record
+   * - R3
+     - A buffer source copied from the PTAT falls 29% at slow_cold, the follower starves and its
+       pole drops to about 6 MHz, moving f0 by -4 to -6% at -40 C.
+     - high
+     - The buffer is biased from VREF over rppd, not from the PTAT (``buffer``).
+     - rows buffer_pole, buffer_gain and buffer_current (bench ``buffer``), f0_drift and trim_high
+   * - R4
+     - A negative-TC term in I0 doubles the -170 ppm/K drift of f0.
+     - medium
+     - No such term is used. I0 is VT ln8 over rppd alone, and the stretch drift row stays open.
+     - rows f0_drift and f0_drift_stretch (bench ``trim``)
+   * - R5
+     - With VDDD at 0 both polarities from ``ctrl`` are low, so a latch keeps its last state and the
+       IP can stay on, or come up on, without VDDD.
+     - medium
+     - ``vddd_ok`` forces every level shifter's output low while VDDD is below about 0.8 V.
+     - row i0_vddd_off (bench ``startup``) and the VDDD events of bench ``vce``

@@ -1,0 +1,93 @@
+* cccii: class-A CCCII+ of npn13G2 devices, X copied to Z by a low-voltage PMOS mirror
+.subckt cccii Y X Z IIN ENH ENHB VDD VSS
+
+* I0 mirror, input sunk by the DAC
+XPi0_diode IIN IIN VDD VDD sg13_hv_pmos w=4u l=4u $ long for matching, IIN near VDD - 1.1 V
+XPi0_level level IIN VDD VDD sg13_hv_pmos w=4u l=4u $ I0 into the diode stack
+XPi0_sink sink_cascode IIN VDD VDD sg13_hv_pmos w=4u l=4u $ I0 into the NMOS reference
+XPi0_cascode_base cascode_base IIN VDD VDD sg13_hv_pmos w=4u l=4u $ I0 for the cascode base follower
+
+* NMOS sink reference, stacked diodes
+XNref_cascode sink_cascode sink_cascode sink_gate VSS sg13_hv_nmos w=4u l=1u $ unit cascode
+XNref sink_gate sink_gate VSS VSS sg13_hv_nmos w=8u l=4u $ unit sink, long for matching
+
+* translinear loop
+* Y follows down one VBE, two diodes lift it to Y + VBE, and the pull-up pair
+* drops one VBE to X. The pair runs at 2 I0 over two devices, so X sits at Y.
+XQinput input_collector Y bottom VSS npn13G2 Nx=1 selft=0 $ I0
+XQlower middle middle bottom VSS npn13G2 Nx=1 selft=0 $ I0
+XQupper level level middle VSS npn13G2 Nx=1 selft=0 $ I0
+XQpullup_a pullup_collector level X VSS npn13G2 Nx=1 selft=0 $ I0, same density as the stack
+XQpullup_b pullup_collector level X VSS npn13G2 Nx=1 selft=0 $ I0, same density as the stack
+XNbottom bottom sink_gate VSS VSS sg13_hv_nmos w=16u l=4u ng=2 $ 2 units, no cascode in 0.3 V
+
+* input collector cascode
+XNinput_cascode VDD cascode_base input_collector VSS sg13_hv_nmos w=4u l=1u $ VCE about 0.9 V
+
+* X bias, 2 I0
+XNx_cascode X sink_cascode x_sink VSS sg13_hv_nmos w=8u l=1u ng=2 $ 2 units
+XNx x_sink sink_gate VSS VSS sg13_hv_nmos w=16u l=4u ng=2 $ 2 units
+
+* pull-up cascode, base one PMOS VSG above X
+* At 2.3 V only 1.23 V lies between X and VDD, so the pull-up pair gets
+* 0.34 to 0.5 V and the cascode the rest above the mirror input.
+XQcascode cascode_collector cascode_base pullup_collector VSS npn13G2 Nx=1 selft=0 $ 2 I0
+XPcascode_follower VSS X cascode_base cascode_base sg13_hv_pmos w=1u l=2u $ VSG = VBE + 0.4 V
+
+* cascode base floor
+* While C2 is still low after enable the floor holds the cascode base near
+* VDD - 0.9 V. This keeps both pull-up NPNs under 1.5 V and the input NPN
+* out of saturation. It is idle once X is up.
+XNcascode_floor VDD ENH cascode_base VSS sg13_hv_nmos w=2u l=1u $ stronger than the follower at X = 0
+
+* Z mirror, input one VBE above the mirror gate
+* The NPN shift is below the PMOS threshold, so the input device stays
+* saturated with about 0.3 V across it. The output cascode gate sits one
+* more VBE down, which keeps the output device saturated at Z = 1.1 V.
+XPz_switch mirror_input ENHB cascode_collector VDD sg13_hv_pmos w=4u l=0.5u $ 10 mV drop
+XPz_input mirror_input mirror_gate VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ 2 I0 + I0, VSD 0.3 V
+XQz_shift mirror_input mirror_input mirror_gate VSS npn13G2 Nx=1 selft=0 $ I0, gate pole above 100 MHz
+XQz_shift_cascode mirror_gate mirror_gate z_cascode_gate VSS npn13G2 Nx=1 selft=0 $ I0
+XNz_shift_sink z_cascode_gate sink_gate VSS VSS sg13_hv_nmos w=8u l=4u $ 1 unit
+XPz_output z_cascode mirror_gate VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ same as the input
+XPz_cascode Z z_cascode_gate z_cascode z_cascode sg13_hv_pmos w=4u l=0.5u $ saturated at slow_cold
+
+* Z less 2 I0 and the shift current
+XNz_cascode Z sink_cascode z_sink VSS sg13_hv_nmos w=12u l=1u ng=3 $ 3 units
+XNz z_sink sink_gate VSS VSS sg13_hv_nmos w=24u l=4u ng=3 $ 3 units
+
+* power-down
+* The PMOS cascode gate goes to VDD, not VSS, because the shift diode from
+* the mirror gate would otherwise conduct.
+* The input collector is shorted to Y rather than pulled to VSS, so that a
+* charged Y draws no base current while the block is off.
+XPoff_i0 IIN ENH VDD VDD sg13_hv_pmos w=1u l=0.5u $ switch
+XPoff_mirror mirror_gate ENH VDD VDD sg13_hv_pmos w=1u l=0.5u $ switch
+XPoff_z_cascode_gate z_cascode_gate ENH VDD VDD sg13_hv_pmos w=1u l=0.5u $ switch
+XNoff_sink_gate sink_gate ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
+XNoff_sink_cascode sink_cascode ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
+XNoff_level level ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
+XNoff_input input_collector ENHB Y VSS sg13_hv_nmos w=1u l=0.5u $ switch
+XNoff_cascode_base cascode_base ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
+XNoff_cascode_collector cascode_collector ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
+XNoff_x X ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
+XNoff_z Z ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
+
+* estimated wire loads
+Cw_iin IIN VSS 10f
+Cw_level level VSS 10f
+Cw_middle middle VSS 5f
+Cw_bottom bottom VSS 10f
+Cw_input_collector input_collector VSS 5f
+Cw_pullup_collector pullup_collector VSS 5f
+Cw_cascode_base cascode_base VSS 5f
+Cw_cascode_collector cascode_collector VSS 5f
+Cw_mirror_input mirror_input VSS 10f
+Cw_mirror_gate mirror_gate VSS 10f
+Cw_z_cascode z_cascode VSS 5f
+Cw_z_cascode_gate z_cascode_gate VSS 5f
+Cw_sink_gate sink_gate VSS 10f
+Cw_sink_cascode sink_cascode VSS 10f
+Cw_x X VSS 20f
+Cw_z Z VSS 20f
+.ends cccii

@@ -1,0 +1,62 @@
+* vref: 1.08 V reference from a VBE plus a PTAT drop, buffered by an OTA around a flipped follower
+.subckt vref IPTAT VREF ENH ENHB VDD VSS
+
+* bias from the PTAT input, one 4u/4u PMOS unit is 1 uA
+XNbias_diode IPTAT IPTAT VSS VSS sg13_hv_nmos w=2u l=4u $ 1 uA input
+XNbias_copy bias_p IPTAT VSS VSS sg13_hv_nmos w=2u l=4u $ 1 uA
+XPbias_diode bias_p bias_p VDD VDD sg13_hv_pmos w=4u l=4u $ one unit
+
+* reference core, 2 uA
+* VBE + I R_top is flat near 1.05 V, not 1.2 V, because the HBT model's gap energy is 1.056 eV.
+* R_top is the same rppd as RP, so the PTAT term is a resistor ratio. Its length sets the temperature slope.
+XPcore core_leg bias_p VDD VDD sg13_hv_pmos w=8u l=4u ng=2 $ two units
+XPcore_cascode core core_cascode core_leg VDD sg13_hv_pmos w=4u l=1u ng=2 $ two units
+XRtop core reference_base VSS rppd w=0.5u l=360u b=0 $ 183 kOhm, sets the slope
+XQreference reference_base reference_base VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter
+
+* cascode gate for the core source
+XPcascode_bias core_cascode core_cascode VDD VDD sg13_hv_pmos w=0.5u l=5u $ aspect 1/10 for the extra drop
+XNcascode_sink core_cascode IPTAT VSS VSS sg13_hv_nmos w=1u l=4u $ 0.5 uA
+
+* error amplifier, 0.5 uA tail
+* The OTA is kept slow so that its output cannot wind up while VREF charges C1 at enable.
+XPtail tail bias_p VDD VDD sg13_hv_pmos w=2u l=4u $ half unit
+XPplus amp_diode core tail VDD sg13_hv_pmos w=4u l=1u $ short, weak inversion
+XPminus gate feedback tail VDD sg13_hv_pmos w=4u l=1u $ matches XPplus
+XNload_diode amp_diode amp_diode VSS VSS sg13_hv_nmos w=2u l=4u $ long for matching
+XNload gate amp_diode VSS VSS sg13_hv_nmos w=2u l=4u $ matches XNload_diode
+XCcomp gate VSS cap_cmim w=58u l=58u $ 5 pF, slow OTA
+
+* feedback divider, a gain of 1.026 lifts the flat level to 1.08 V
+XRfeedback_top VREF feedback VSS rppd w=0.5u l=50u b=0 $ 25.5 kOhm
+XRfeedback_bottom feedback VSS VSS rppd w=0.5u l=1900u b=0 $ 965 kOhm, 1.1 uA
+
+* flipped follower, PMOS in its own well, NPN shunt to VSS
+* The 20 uA top source sets the shunt gm that holds VREF under 100 Ohm at 10 MHz at slow_cold.
+* The 4 uA follower current keeps the follower PMOS near weak inversion.
+XPtop VREF bias_p VDD VDD sg13_hv_pmos w=80u l=4u ng=4 $ twenty units
+XPfollower shunt_base gate VREF VREF sg13_hv_pmos w=16u l=0.5u ng=2 $ wide for gm at 4 uA
+XNfollower_sink shunt_base IPTAT VSS VSS sg13_hv_nmos w=2u l=1u $ 4 uA, short drain
+XQshunt VREF shunt_base VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter, VCE is VREF
+* The 5 fF feedforward adds a zero near the follower loop's 700 MHz crossover, so a fast load step rings less than 20%.
+XCfeed shunt_base VREF cap_cmim w=1.8u l=1.8u $ 5 fF
+
+* power-down
+XPoff_bias bias_p ENH VDD VDD sg13_hv_pmos w=1u l=0.5u $ switch
+XPoff_cascode core_cascode ENH VDD VDD sg13_hv_pmos w=1u l=0.5u $ switch
+XNoff_bias IPTAT ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
+XNoff_gate gate ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
+XNoff_shunt shunt_base ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ small, on the fast node
+XNoff_vref VREF ENHB VSS VSS sg13_hv_nmos w=2u l=0.5u $ switch
+
+* estimated wire loads
+Cw_core core VSS 20f
+Cw_feedback feedback VSS 10f
+Cw_reference_base reference_base VSS 5f
+Cw_gate gate VSS 10f
+Cw_shunt_base shunt_base VSS 5f
+Cw_vref VREF VSS 20f
+Cw_bias_p bias_p VSS 10f
+Cw_amp_diode amp_diode VSS 5f
+Cw_tail tail VSS 5f
+.ends
