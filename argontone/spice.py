@@ -40,7 +40,6 @@ ENABLE = "EEN en 0 vddd 0 1"
 # Power-up: both supplies ramp from 0 in 5 us and every node starts at 0 V (uic)
 RAMP_SUPPLY = "VSUPPLY vdd 0 dc {vdd} pwl(0 0 5u {vdd})"
 RAMP_LOGIC = "VLOGIC vddd 0 dc {vddd} pwl(0 0 5u {vddd})"
-SETTLED = "40u"
 
 
 def circuit(code, source, supply=SUPPLY, logic=LOGIC, enable=ENABLE):
@@ -77,11 +76,17 @@ def run(name, deck, outputs):
     return paths
 
 
+# Pins, gating logic, VDDD detector and level shifters of ip/argon_tone.spice. Their state follows the
+# code and EN; a nodeset from another code would hold a latch on the wrong side.
+LOGIC_NODE = re.compile(r"^(trim\d|en|vddd|xdut\.(b\d|bb\d|d\d|db\d|eno|enob|enh|enhb|ok)|xdut\.x(ctrl|shift\w*|ok)\.)")
+
+
 def power_up_nodeset(name, code, source, temp=None, vdd=None):
-    """Node voltages 40 us after a power-up ramp, as .nodeset lines for an operating point.
+    """Node voltages 30 us after a power-up ramp, as .nodeset lines for an operating point.
 
     The whole circuit's operating point is found from the state it powers up into, so that a
-    self-biased block cannot be solved into a state that the part never reaches.
+    self-biased block cannot be solved into a state that the part never reaches. Logic nodes are
+    left to the solver.
     """
     deck = "\n".join([
         f"* argon_tone power-up for {name}",
@@ -90,7 +95,7 @@ def power_up_nodeset(name, code, source, temp=None, vdd=None):
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 5n {SETTLED} 39.9u 5n uic",
+        "tran 5n 30u 29.9u 5n uic",
         f"wrdata {name}_settled.txt all",
         ".endc",
         ".end",
@@ -108,7 +113,7 @@ def power_up_nodeset(name, code, source, temp=None, vdd=None):
     if len(values) != len(names):
         raise SimulationError(f"{path.name}: {len(names)} names but {len(values)} values")
     lines = [f".nodeset v({node})={float(value):.9g}" for node, value in zip(names, values)
-             if node != "time" and "#" not in node]
+             if node != "time" and "#" not in node and not LOGIC_NODE.match(node)]
     if not any("xdut.x)" in line for line in lines):
         raise SimulationError(f"{path.name} holds no voltage of the IP's nodes")
     return "\n".join(lines)

@@ -16,7 +16,7 @@ SOURCE = "VSOURCE source 0 dc 0 ac 1"
 
 
 def response(name, code, vdd, temperature):
-    """IN to OUT around the operating point that the part powers up into."""
+    """IN to OUT around the operating point that the part powers up into at the same conditions."""
     nodeset = spice.power_up_nodeset(name, code, SOURCE, temp=temperature, vdd=vdd)
     deck = "\n".join([
         f"* argon_tone {name}",

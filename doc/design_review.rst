@@ -49,3 +49,39 @@ First review
      - medium
      - ``vddd_ok`` forces every level shifter's output low while VDDD is below about 0.8 V.
      - row i0_vddd_off (bench ``startup``) and the VDDD events of bench ``vce``
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Each was checked against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At fast_hot EN rises with C2 and X at 0 V. A cascode base taken from VREF or VDD arrives
+       before C2 charges and puts about 2.1 V across the X-port NPN.
+     - high
+     - The base of the pull-up pair's cascode is one PMOS VSG above X, from a PMOS follower whose
+       gate is X, and an NMOS on ENH gives it a floor while X is still low.
+     - rows npn_vce_enable_rise and npn_vce (bench ``vce``, EN rising and VDDD returning)
+   * - 2
+     - With EN low the Z-mirror input floats towards VDD through off PMOS devices while the cascode
+       base is pulled to 0 V, so the NPN cascode sees up to 2.7 V.
+     - high
+     - A series sg13_hv PMOS switch sits between the Z-mirror input and the NPN cascode; in
+       power-down it opens and an NMOS pulls the cascode's collector to VSS.
+     - rows npn_vce_power_down and npn_vce (bench ``vce``, EN low and EN falling)
+   * - 3
+     - The PMOS mirror that hands out the I0 copies sat in ``dac``, so the mirror that sets Rx
+       would never be drawn or extracted with the core.
+     - medium
+     - The I0 mirror is part of ``cccii``. The ``dac`` sinks one I0 from the conveyor's IIN
+       input, and the block table states that interface.
+     - block interface; the drawn core is still open (``cccii_layout``)

@@ -9,7 +9,7 @@ XPshift_bias shift ENHB VDD VDD sg13_hv_pmos w=0.5u l=20u $ about 1 uA, also the
 * resistor sees about 0.9 V and the bias follows neither VBE nor the PTAT.
 XPshift_up VSS VREF shift shift sg13_hv_pmos w=4u l=1u $ own well, same density as the NMOS
 XNshift_down reference shift sense VSS sg13_hv_nmos w=4u l=1u $ 1.3 uA
-XRsense sense VSS VSS rppd w=0.5u l=1350u b=0 $ 690 kOhm, 29.6 uA source at slow_cold
+XRsense sense VSS VSS rppd w=0.5u l=1420u b=0 $ 725 kOhm, 28 uA source at slow_cold, follower above 8 uA
 
 * bias mirror, 1:25
 XPmirror_diode reference reference VDD VDD sg13_hv_pmos w=2u l=1u $ one unit

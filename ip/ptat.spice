@@ -12,7 +12,7 @@ XQ8f collector8 base emitter8 VSS npn13G2 Nx=1 selft=0
 XQ8g collector8 base emitter8 VSS npn13G2 Nx=1 selft=0
 XQ8h collector8 base emitter8 VSS npn13G2 Nx=1 selft=0
 * RP sets IP = VT ln8 / RP = 2 uA per leg
-XRP emitter8 VSS VSS rppd w=1u l=108u b=0 $ 27.8 kOhm for IDAC 0.99 uA at tt
+XRP emitter8 VSS VSS rppd w=1u l=104.5u b=0 $ 26.9 kOhm, IDAC 1.02 uA at tt, f0 at code 32 about 2% above 1.154 MHz
 
 * collector cascodes
 * They run at one eighth of the gate diode's current density, so each collector sits about 0.1 V above its base.

@@ -11,7 +11,7 @@ XPbias_diode bias_p bias_p VDD VDD sg13_hv_pmos w=4u l=4u $ one unit
 * R_top is the same rppd as RP, so the PTAT term is a resistor ratio. Its length sets the temperature slope.
 XPcore core_leg bias_p VDD VDD sg13_hv_pmos w=8u l=4u ng=2 $ two units
 XPcore_cascode core core_cascode core_leg VDD sg13_hv_pmos w=4u l=1u ng=2 $ two units
-XRtop core reference_base VSS rppd w=0.5u l=360u b=0 $ 183 kOhm, sets the slope
+XRtop core reference_base VSS rppd w=0.5u l=348u b=0 $ 177 kOhm, 12.9 times RP, sets the slope
 XQreference reference_base reference_base VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter
 
 * cascode gate for the core source
@@ -32,9 +32,9 @@ XRfeedback_top VREF feedback VSS rppd w=0.5u l=50u b=0 $ 25.5 kOhm
 XRfeedback_bottom feedback VSS VSS rppd w=0.5u l=1900u b=0 $ 965 kOhm, 1.1 uA
 
 * flipped follower, PMOS in its own well, NPN shunt to VSS
-* The 20 uA top source sets the shunt gm that holds VREF under 100 Ohm at 10 MHz at slow_cold.
+* The 17 uA top source sets the shunt gm that holds VREF under 100 Ohm at 10 MHz at slow_cold.
 * The 4 uA follower current keeps the follower PMOS near weak inversion.
-XPtop VREF bias_p VDD VDD sg13_hv_pmos w=80u l=4u ng=4 $ twenty units
+XPtop VREF bias_p VDD VDD sg13_hv_pmos w=68u l=4u ng=4 $ seventeen units
 XPfollower shunt_base gate VREF VREF sg13_hv_pmos w=16u l=0.5u ng=2 $ wide for gm at 4 uA
 XNfollower_sink shunt_base IPTAT VSS VSS sg13_hv_nmos w=2u l=1u $ 4 uA, short drain
 XQshunt VREF shunt_base VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter, VCE is VREF
