@@ -4,17 +4,12 @@ import math
 
 import numpy as np
 
-from .measure import MeasurementError
+from .measure import MeasurementError, read_table
 
 
 def read_waveform(path):
     """Read an ngspice `wrdata` file of one real vector: time, value."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    if table.shape[0] < 2 or table.shape[1] != 2:
-        raise MeasurementError(f"{path}: expected two columns, got shape {table.shape}")
+    table = read_table(path, 2, least_rows=2)
     return table[:, 0], table[:, 1]
 
 

@@ -13,14 +13,22 @@ class MeasurementError(ValueError):
     """The data cannot give the figure asked for."""
 
 
-def read_response(path):
-    """Read an ngspice `wrdata` file of one complex vector: frequency, real, imaginary."""
+def read_table(path, columns, least_rows=1):
+    """Read an ngspice `wrdata` file with a known number of columns, all finite."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if table.shape[0] == 0 or table.shape[1] != 3:
-        raise MeasurementError(f"{path}: expected three columns, got shape {table.shape}")
+    if table.shape[0] < least_rows or table.shape[1] != columns:
+        raise MeasurementError(f"{path}: expected {columns} columns and {least_rows} rows or more, got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    return table
+
+
+def read_response(path):
+    """Read an ngspice `wrdata` file of one complex vector: frequency, real, imaginary."""
+    table = read_table(path, 3)
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 

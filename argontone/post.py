@@ -7,20 +7,13 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import distortion, measure, spice
 
 TONE_HZ = 1.154e6
 
 
 def tone(folder):
-    try:
-        table = np.loadtxt(folder / "tone.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasurementError(f"cannot read tone.txt: {error}") from error
-    if table.shape[1] != 3:
-        raise measure.MeasurementError(f"tone.txt: expected time, in and out, got shape {table.shape}")
+    table = measure.read_table(folder / "tone.txt", 3, least_rows=2)
     time, source, output = table[:, 0], table[:, 1], table[:, 2]
     amplitude_in = distortion.harmonics(time, source, TONE_HZ, periods=4, count=1)[0]
     amplitude_out = distortion.harmonics(time, output, TONE_HZ, periods=4, count=1)[0]
@@ -35,12 +28,7 @@ STEPS = {"ptat": (1, 50e-6, 70e-6), "vref": (2, 70e-6, 85e-6), "conveyor": (3, 8
 
 
 def step(folder):
-    try:
-        table = np.loadtxt(folder / "step.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasurementError(f"cannot read step.txt: {error}") from error
-    if table.shape[1] != 4:
-        raise measure.MeasurementError(f"step.txt: expected time and three loops, got shape {table.shape}")
+    table = measure.read_table(folder / "step.txt", 4, least_rows=10)
     time = table[:, 0]
     for loop, (column, start, end) in STEPS.items():
         window = (time > start - 5e-6) & (time <= end)

@@ -1,8 +1,6 @@
 """Command bench `response`: IN to OUT at code 32 at the corner's supply and temperature."""
 
-import sys
-
-from . import measure, spice, trim
+from . import spice, trim
 from .trim_bench import response
 
 
@@ -15,8 +13,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, spice.SimulationError, OSError) as error:
-        print(f"response: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command("response", main)

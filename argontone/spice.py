@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,23 +71,28 @@ def run(name, deck, outputs):
     for line in (result.stdout + result.stderr).splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
             raise SimulationError(f"ngspice reported on {name}: {line.strip()}")
+        # ngspice's last resort for an operating point is a short transient, which can stop short
+        # of the settled state and still report success.
+        if "Transient op started" in line:
+            raise SimulationError(f"the operating point of {name} needed ngspice's transient op")
     missing = [path.name for path in paths if not path.exists() or path.stat().st_size == 0]
     if missing:
         raise SimulationError(f"{name} wrote no {', '.join(missing)}")
     return paths
 
 
-# Pins, gating logic, VDDD detector and level shifters of ip/argon_tone.spice. Their state follows the
-# code and EN; a nodeset from another code would hold a latch on the wrong side.
-LOGIC_NODE = re.compile(r"^(trim\d|en|vddd|xdut\.(b\d|bb\d|d\d|db\d|eno|enob|enh|enhb|ok)|xdut\.x(ctrl|shift\w*|ok)\.)")
+# Pins, gates, VDDD detector and level shifters of ip/argon_tone.spice, less the shifted EN. The
+# logic's state follows the code, and a nodeset from another code holds a latch on the wrong side;
+# held at power-up values, the detector's hysteresis also stalled the solver.
+LOGIC_NODE = re.compile(r"^(trim\d|xdut\.(b\d|bb\d|d\d|db\d|ok|eno|enob)|xdut\.x(shift\w*|ctrl|ok)\.)")
 
 
 def power_up_nodeset(name, code, source, temp=None, vdd=None):
     """Node voltages 30 us after a power-up ramp, as .nodeset lines for an operating point.
 
     The whole circuit's operating point is found from the state it powers up into, so that a
-    self-biased block cannot be solved into a state that the part never reaches. Logic nodes are
-    left to the solver.
+    self-biased block cannot be solved into a state that the part never reaches. The logic is left
+    to the solver, so that the same state serves every code.
     """
     deck = "\n".join([
         f"* argon_tone power-up for {name}",
@@ -117,3 +123,12 @@ def power_up_nodeset(name, code, source, temp=None, vdd=None):
     if not any("xdut.x)" in line for line in lines):
         raise SimulationError(f"{path.name} holds no voltage of the IP's nodes")
     return "\n".join(lines)
+
+
+def command(name, main):
+    """Run a command bench; a failed simulation or measurement exits non-zero with its reason."""
+    try:
+        main()
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

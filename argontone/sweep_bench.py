@@ -4,8 +4,6 @@ The operating point of each code starts from the state the part powers up into a
 Prints ratio_code0, ratio_code63, step_min_pct and step_max_pct.
 """
 
-import sys
-
 import numpy as np
 
 from . import measure, spice, trim
@@ -45,8 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, spice.SimulationError, OSError) as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command("sweep", main)

@@ -4,9 +4,7 @@ The part is trimmed as in production (2.5 V, 27 C); the tone then runs at the co
 temperature, at the pilot frequency that the trim centres f0 on, from power-up.
 """
 
-import sys
-
-from . import distortion, measure, spice, trim
+from . import distortion, spice, trim
 from .trim_bench import TRIM_TEMP, TRIM_VDD, measure_at
 
 SOURCE = f"VSOURCE source 0 dc 0 sin(0 25m {trim.TARGET_HZ})"
@@ -37,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, trim.TrimError, spice.SimulationError, OSError) as error:
-        print(f"thd: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command("thd", main)

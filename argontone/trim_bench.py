@@ -3,9 +3,6 @@
 Prints f0_error_pct at the row's supply and 27 C, gain at -40, 27 and 95 C, and drift_pct.
 """
 
-import os
-import sys
-
 from . import measure, spice, trim
 
 TRIM_VDD = 2.5
@@ -60,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, trim.TrimError, spice.SimulationError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command("trim", main)

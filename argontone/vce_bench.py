@@ -74,12 +74,7 @@ def event_lines(devices, output):
 
 
 def largest(path, devices):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasurementError(f"cannot read {path}: {error}") from error
-    if table.shape[1] != len(devices) + 1 or not np.all(np.isfinite(table)):
-        raise measure.MeasurementError(f"{path}: expected {len(devices) + 1} finite columns")
+    table = measure.read_table(path, len(devices) + 1)
     values = table[:, 1:]
     column = int(np.argmax(values.max(axis=0)))
     return float(values[:, column].max()), list(devices)[column]
@@ -98,8 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, spice.SimulationError, OSError) as error:
-        print(f"vce: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command("vce", main)

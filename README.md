@@ -61,3 +61,37 @@ ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still
 | `make sim BENCH=trim CORNER=slow_cold` | one bench at one corner |
 
 `.ci/run` installs the Python packages and runs `make test`.
+
+## Benches
+
+Every bench drives IN through 100 Ω, loads OUT with 2 pF and 100 kΩ, takes VDD from `{vdd}` and VDDD
+from `{vddd}`, and prints its figures under the names of the rows in `signoff/argon_tone.toml`.
+The whole circuit has no operating point that ngspice finds reliably from zero (the level shifters,
+the VDDD detector and the self-biased references all have more than one state), so every
+whole-circuit run starts from a power-up: both supplies ramp from 0 V with every node at 0 V.
+The .ac benches then solve their operating point from the node voltages 30 us after that power-up,
+at the same supply and temperature, leaving the trim bits' logic to the solver. A run whose
+operating point falls back to ngspice's transient op fails.
+
+| Bench | Kind | Figures | Rows |
+|---|---|---|---|
+| `tone` | deck `bench/tone.sp`, transient with `argontone.post tone` | gain | main_tt, main |
+| `trim` | command `argontone.trim_bench` | f0_error_pct, gain, drift_pct | f0_trimmed, f0_drift, f0_drift_stretch, gain_f0 and the mismatch rows |
+| `sweep` | command `argontone.sweep_bench`, .ac at all 64 codes | ratio_code0, ratio_code63, step_min_pct, step_max_pct | trim_low, trim_high, trim_monotonic, trim_step |
+| `dac` | deck `bench/dac.sp`, the DAC alone, 64 operating points | dnl_max_lsb, inl_max_lsb, i0_code32_ua | dac_dnl |
+| `startup` | deck `bench/startup.sp`, four transients | i0_error_pct, i0_off_na | startup, i0_vddd_off |
+| `idle` | deck `bench/idle.sp`, transients at codes 32 and 63 | idd_ua | supply_current |
+| `vce` | command `argontone.vce_bench`, six transients | vce_max and one figure for each event | npn_vce, npn_vce_enable_rise, npn_vce_power_down |
+| `step` | deck `bench/step.sp` with `argontone.post step` | overshoot_pct of the PTAT loop, the VREF loop and X | stability |
+| `thd` | command `argontone.thd_bench` | thd_pct | thd |
+| `response` | command `argontone.response_bench`, .ac at code 32 | f0_mhz, gain_f0, bandwidth_mhz, q | none |
+| `headroom` | deck `bench/headroom.sp` | node voltages and VCE of every NPN | none |
+| `references` | deck `bench/references.sp`, ptat and vref | vref_v, vref_zout_ohm, idac_ua | vref_level, vref_impedance |
+| `cccii` | deck `bench/cccii.sp` | rx_ratio, alpha, rnode_ohm | conveyor_rx |
+| `buffer` | deck `bench/buffer.sp` | gain, pole_mhz, follower_ua | buffer_gain, buffer_pole, buffer_current |
+| `levels` | deck `bench/levels.sp`, ctrl, level shifters and vddd_ok | enh_on_v, enh_vddd_off_v | none |
+
+The Python package `argontone` holds the .ac measurements (f0 at the peak of |H|, the -3 dB band
+edges, gain at f0), the production trim (one f0 at code 32, 2.5 V and 27 C in, one code out,
+from f0 ∝ sqrt(36 + code)) and THD. Its tests in `tests/` run on analytic biquads and on inputs in
+`tests/cases/`, written by `tests/cases/make_cases.py`.
