@@ -81,10 +81,10 @@ def run(name, deck, outputs):
     return paths
 
 
-# Pins, gates, VDDD detector and level shifters of ip/argon_tone.spice, less the shifted EN. The
-# logic's state follows the code, and a nodeset from another code holds a latch on the wrong side;
-# held at power-up values, the detector's hysteresis also stalled the solver.
-LOGIC_NODE = re.compile(r"^(trim\d|xdut\.(b\d|bb\d|d\d|db\d|ok|eno|enob)|xdut\.x(shift\w*|ctrl|ok)\.)")
+# The analog nets of ip/argon_tone.spice and the insides of its analog blocks. The logic is left to
+# the solver: its state follows the code, and held at power-up values a latch or the VDDD detector's
+# hysteresis stalled the solver at some corners.
+ANALOG_NODE = re.compile(r"^(out|in|xdut\.(x|y|vref|i0|idac|ivref|enh|enhb)|xdut\.x(ptat|vref|core|buf|dac)\..*)$")
 
 
 def power_up_nodeset(name, code, source, temp=None, vdd=None):
@@ -119,7 +119,7 @@ def power_up_nodeset(name, code, source, temp=None, vdd=None):
     if len(values) != len(names):
         raise SimulationError(f"{path.name}: {len(names)} names but {len(values)} values")
     lines = [f".nodeset v({node})={float(value):.9g}" for node, value in zip(names, values)
-             if node != "time" and "#" not in node and not LOGIC_NODE.match(node)]
+             if "#" not in node and ANALOG_NODE.match(node)]
     if not any("xdut.x)" in line for line in lines):
         raise SimulationError(f"{path.name} holds no voltage of the IP's nodes")
     return "\n".join(lines)

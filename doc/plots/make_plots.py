@@ -1,0 +1,56 @@
+"""Draws the datasheet's curves from the folders of a `signoff run` (run from the project root).
+
+    python3 doc/plots/make_plots.py [build/signoff/argon_tone/spec]
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from argontone import measure, trim  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+CORNERS = ("slow_cold", "tt", "fast_hot")
+
+
+def f0_against_code(spec):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        table = np.loadtxt(spec / "sweep" / corner / "f0_by_code.txt", ndmin=2)
+        axes.plot(table[:, 0], table[:, 1] / 1e6, marker=".", markersize=3, label=corner)
+    axes.axhline(trim.TARGET_HZ / 1e6, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("TRIM code")
+    axes.set_ylabel("f0 (MHz)")
+    axes.set_title("f0 against code, schematic, at each corner's supply and temperature")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(HERE / "f0_code.png", dpi=110)
+
+
+def response(spec):
+    frequency, value = measure.read_response(spec / "trim" / "tt_vdd_2.5" / "trim_code32_27.txt")
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.semilogx(frequency, 20 * np.log10(np.abs(value)))
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|OUT/IN| (dB)")
+    axes.set_title("IN to OUT at code 32, tt, 2.5 V, 27 C, schematic")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "response_tt.png", dpi=110)
+
+
+def main(argv):
+    spec = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/argon_tone/spec")
+    f0_against_code(spec)
+    response(spec)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
