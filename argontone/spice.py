@@ -81,18 +81,24 @@ def run(name, deck, outputs):
     return paths
 
 
-# The analog nets of ip/argon_tone.spice and the insides of its analog blocks. The logic is left to
-# the solver: its state follows the code, and held at power-up values a latch or the VDDD detector's
-# hysteresis stalled the solver at some corners.
+# Which power-up node voltages become nodesets, tried in this order until an operating point converges
+# without ngspice's transient op. The logic's state follows the code, and held at power-up values a
+# latch or the VDDD detector's hysteresis stalled the solver at some corners, so the first two leave
+# it to the solver; no one choice converged at every corner and mismatch sample.
 ANALOG_NODE = re.compile(r"^(out|in|xdut\.(x|y|vref|i0|idac|ivref|enh|enhb)|xdut\.x(ptat|vref|core|buf|dac)\..*)$")
+LOGIC_NODE = re.compile(r"^(trim\d|xdut\.(b\d|bb\d|d\d|db\d|ok|eno|enob)|xdut\.x(shift\w*|ctrl|ok)\.)")
+SELECTIONS = (
+    ("analog nets", ANALOG_NODE.match),
+    ("all but the logic", lambda node: not LOGIC_NODE.match(node)),
+    ("every net", lambda node: True),
+)
 
 
-def power_up_nodeset(name, code, source, temp=None, vdd=None):
-    """Node voltages 30 us after a power-up ramp, as .nodeset lines for an operating point.
+def power_up_state(name, code, source, temp=None, vdd=None):
+    """Node voltages 30 us after a power-up ramp.
 
     The whole circuit's operating point is found from the state it powers up into, so that a
-    self-biased block cannot be solved into a state that the part never reaches. The logic is left
-    to the solver, so that the same state serves every code.
+    self-biased block cannot be solved into a state that the part never reaches.
     """
     deck = "\n".join([
         f"* argon_tone power-up for {name}",
@@ -118,11 +124,22 @@ def power_up_nodeset(name, code, source, temp=None, vdd=None):
     values = last.split()
     if len(values) != len(names):
         raise SimulationError(f"{path.name}: {len(names)} names but {len(values)} values")
-    lines = [f".nodeset v({node})={float(value):.9g}" for node, value in zip(names, values)
-             if "#" not in node and ANALOG_NODE.match(node)]
-    if not any("xdut.x)" in line for line in lines):
+    state = {node: float(value) for node, value in zip(names, values) if node != "time" and "#" not in node}
+    if "xdut.x" not in state:
         raise SimulationError(f"{path.name} holds no voltage of the IP's nodes")
-    return "\n".join(lines)
+    return state
+
+
+def run_from_state(name, state, deck_for, outputs):
+    """Run a deck whose operating point starts from a power-up state, trying each nodeset selection."""
+    failures = []
+    for label, chosen in SELECTIONS:
+        nodeset = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in state.items() if chosen(node))
+        try:
+            return run(name, deck_for(nodeset), outputs)
+        except SimulationError as error:
+            failures.append(f"{label}: {error}")
+    raise SimulationError(f"no operating point for {name}; " + "; ".join(failures))
 
 
 def command(name, main):

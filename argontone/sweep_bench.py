@@ -11,24 +11,27 @@ from .trim_bench import SOURCE, SWEEP
 
 
 def main():
-    nodeset = spice.power_up_nodeset("sweep", trim.MID_CODE, SOURCE)
-    lines = [
-        "* argon_tone sweep bench",
-        spice.header(),
-        spice.circuit(trim.MID_CODE, SOURCE),
-        nodeset,
-        ".control",
-    ]
-    for code in trim.CODES:
-        lines += [
-            f"alterparam code={code}",
-            "reset",
-            SWEEP,
-            "let h = v(out)/v(in)",
-            f"wrdata sweep_{code}.txt h",
+    state = spice.power_up_state("sweep", trim.MID_CODE, SOURCE)
+
+    def deck(nodeset):
+        lines = [
+            "* argon_tone sweep bench",
+            spice.header(),
+            spice.circuit(trim.MID_CODE, SOURCE),
+            nodeset,
+            ".control",
         ]
-    lines += [".endc", ".end", ""]
-    paths = spice.run("sweep", "\n".join(lines), [f"sweep_{code}.txt" for code in trim.CODES])
+        for code in trim.CODES:
+            lines += [
+                f"alterparam code={code}",
+                "reset",
+                SWEEP,
+                "let h = v(out)/v(in)",
+                f"wrdata sweep_{code}.txt h",
+            ]
+        return "\n".join(lines + [".endc", ".end", ""])
+
+    paths = spice.run_from_state("sweep", state, deck, [f"sweep_{code}.txt" for code in trim.CODES])
 
     f0 = np.array([measure.bandpass(*measure.read_response(path))["f0"] for path in paths])
     steps = (f0[1:] / f0[:-1] - 1.0) * 100.0

@@ -14,21 +14,24 @@ SOURCE = "VSOURCE source 0 dc 0 ac 1"
 
 def response(name, code, vdd, temperature):
     """IN to OUT around the operating point that the part powers up into at the same conditions."""
-    nodeset = spice.power_up_nodeset(name, code, SOURCE, temp=temperature, vdd=vdd)
-    deck = "\n".join([
-        f"* argon_tone {name}",
-        spice.header(temp=temperature, vdd=vdd),
-        spice.circuit(code, SOURCE),
-        nodeset,
-        ".control",
-        SWEEP,
-        "let h = v(out)/v(in)",
-        f"wrdata {name}.txt h",
-        ".endc",
-        ".end",
-        "",
-    ])
-    path = spice.run(name, deck, [f"{name}.txt"])[0]
+    state = spice.power_up_state(name, code, SOURCE, temp=temperature, vdd=vdd)
+
+    def deck(nodeset):
+        return "\n".join([
+            f"* argon_tone {name}",
+            spice.header(temp=temperature, vdd=vdd),
+            spice.circuit(code, SOURCE),
+            nodeset,
+            ".control",
+            SWEEP,
+            "let h = v(out)/v(in)",
+            f"wrdata {name}.txt h",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    path = spice.run_from_state(name, state, deck, [f"{name}.txt"])[0]
     return measure.bandpass(*measure.read_response(path))
 
 
