@@ -3,6 +3,8 @@
 Prints f0_error_pct at the row's supply and 27 C, gain at -40, 27 and 95 C, and drift_pct.
 """
 
+from concurrent.futures import ThreadPoolExecutor
+
 from . import measure, spice, trim
 
 TRIM_VDD = 2.5
@@ -36,7 +38,11 @@ def response(name, code, vdd, temperature):
 
 
 def measure_at(name, code, vdd, temperatures):
-    return {temperature: response(f"{name}_{temperature}", code, vdd, temperature) for temperature in temperatures}
+    """Responses at several temperatures, simulated side by side, one ngspice run each."""
+    with ThreadPoolExecutor(max_workers=len(temperatures)) as pool:
+        runs = {temperature: pool.submit(response, f"{name}_{temperature}", code, vdd, temperature)
+                for temperature in temperatures}
+        return {temperature: run.result() for temperature, run in runs.items()}
 
 
 def main():

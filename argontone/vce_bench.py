@@ -7,6 +7,7 @@ One vce_max line for each event, and the same figure under the event's own name.
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -83,9 +84,12 @@ def largest(path, devices):
 def main():
     devices = transistors()
     print(f"npn_count = {len(devices)}")
-    for name, (logic, enable) in EVENTS.items():
-        output = f"vce_{name}.txt"
-        path = spice.run(f"vce_{name}", deck(logic, enable, event_lines(devices, output)), [output])[0]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = {name: pool.submit(spice.run, f"vce_{name}", deck(logic, enable, event_lines(devices, f"vce_{name}.txt")),
+                                  [f"vce_{name}.txt"])
+                for name, (logic, enable) in EVENTS.items()}
+        paths = {name: run.result()[0] for name, run in runs.items()}
+    for name, path in paths.items():
         value, device = largest(path, devices)
         print(f"vce_max = {value:.4f}")
         print(f"vce_{name} = {value:.4f}")

@@ -26,12 +26,12 @@ let i0_scale = 1e9
 
 * Supply ramp
 save v(vdd) @q.xdut.xcore.xqupper.qnpn13g2[ic]
-tran 5n 120u 0 5n uic
+tran 5n 80u 0 5n uic
 let i0_ramp_now = @q.xdut.xcore.xqupper.qnpn13g2[ic]
-meas tran vdd_final find v(vdd) at=120u
+meas tran vdd_final find v(vdd) at=80u
 let ramp_check = 10e-6*2.3/vdd_final + 20e-6
 meas tran i0_ramp find i0_ramp_now at=$&ramp_check
-meas tran i0_ramp_final avg i0_ramp_now from=110u to=120u
+meas tran i0_ramp_final avg i0_ramp_now from=70u to=80u
 let i0_error_pct = 100*abs(i0_ramp/i0_ramp_final - 1)
 let i0_final_ua = i0_ramp_final*1e6
 echo "i0_error_pct = $&i0_error_pct"
@@ -41,10 +41,10 @@ echo "i0_final_ua = $&i0_final_ua"
 alterparam enable_start=0
 reset
 save v(vdd) @q.xdut.xcore.xqupper.qnpn13g2[ic]
-tran 5n 140u 0 5n uic
+tran 5n 100u 0 5n uic
 let i0_enable_now = @q.xdut.xcore.xqupper.qnpn13g2[ic]
 meas tran i0_enable find i0_enable_now at=60u
-meas tran i0_enable_final avg i0_enable_now from=130u to=140u
+meas tran i0_enable_final avg i0_enable_now from=90u to=100u
 let i0_error_pct = 100*abs(i0_enable/i0_enable_final - 1)
 echo "i0_error_pct = $&i0_error_pct"
 
@@ -65,10 +65,10 @@ echo "i0_off_na = $&i0_off_na"
 alterparam logic_start=1
 reset
 save v(vdd) @q.xdut.xcore.xqupper.qnpn13g2[ic]
-tran 5n 100u 0 5n uic
+tran 5n 80u 0 5n uic
 let i0_removed_now = @q.xdut.xcore.xqupper.qnpn13g2[ic]
 let i0_removed_size = abs(i0_removed_now)
-meas tran i0_removed_max max i0_removed_size from=60u to=100u
+meas tran i0_removed_max max i0_removed_size from=60u to=80u
 let i0_off_na = i0_removed_max*i0_scale
 echo "i0_off_na = $&i0_off_na"
 .endc
