@@ -1,7 +1,9 @@
 argon_tone startup: I0 after a 10 us supply ramp, after EN rises, and with VDDD absent
 
 * Options
-.option method=gear reltol=1e-4
+* trtol=1 keeps the time steps short when EN rises at fast_hot; with the default, ngspice stopped
+* there with a timestep too small in the conveyor's cascode.
+.option method=gear reltol=1e-4 trtol=1
 
 * Events; VDD always ramps from 0 V in 10 us with every node starting at 0 V
 * 1: EN high from the start. 2: EN rises at 40 us on the settled supply.

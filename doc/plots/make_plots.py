@@ -1,4 +1,4 @@
-"""Draws the datasheet's curves from the folders of a `signoff run` (run from the project root).
+"""Draws the datasheet curves in this folder from the folders of a `signoff run`; the PNGs here are its output.
 
     python3 doc/plots/make_plots.py [build/signoff/argon_tone/spec]
 """
@@ -27,7 +27,7 @@ def f0_against_code(spec):
     axes.axhline(trim.TARGET_HZ / 1e6, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("TRIM code")
     axes.set_ylabel("f0 (MHz)")
-    axes.set_title("f0 against code, schematic, at each corner's supply and temperature")
+    axes.set_title("f0 against code, schematic, at each corner")
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
