@@ -64,7 +64,8 @@ specification: tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, -40 C, wcs passives and H
 | trim_low, trim_high: f0 at codes 0 and 63 over code 32 | ≤ 0.78, ≥ 1.18 | 0.725 to 0.728, 1.203 to 1.204 | met |
 | trim_monotonic, trim_step: steps between codes | > 0, ≤ 1.5% | 0.49% to 1.41% | met |
 | dac_dnl: 30 mismatch samples at tt | 0.5 LSB | 0.285 LSB | met |
-| startup: I0 20 us after the ramp and after EN | 1% | see below | see below |
+| startup: I0 20 us after the ramp and after EN | 1% | 0.0007% or less (start-up run below) | met |
+| i0_vddd_off: I0 with VDDD absent | 10 nA | 0.00005 nA or less (start-up run below) | met |
 | supply_current: codes 32 and 63, tt | 100 uA | 87.9 and 97.2 uA | met |
 | npn_vce: every NPN, every event | 1.5 V | 1.147 V (fast_hot, VDDD returning) | met |
 | stability: PTAT loop, VREF loop, X node | 20% | 0% | met |
@@ -76,8 +77,10 @@ specification: tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, -40 C, wcs passives and H
 | npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.146 V, 0.482 V | met |
 
 In that run the start-up bench stopped at fast_hot with "timestep too small" when EN rose, so startup
-and i0_vddd_off were not measured there. The bench now runs with `trtol=1`; its figures after that
-change are in the start-up table below. The model and the control logic's rows are not built yet.
+and i0_vddd_off were not measured there. The bench now runs with `trtol=1`, and its two rows above
+come from `signoff sim signoff/argon_tone.toml startup --corner tt,slow_cold,fast_hot` after that
+change, on the schematic, where every event was measured at every corner. The model and the control
+logic's rows are not built yet.
 
 At tt and code 32 the centre frequency is 1.176 MHz (1.9% above 1.154 MHz, from the trim bench's
 code-32 measurement) with I0 = 2.16 uA; the trim then picks code 29. `doc/plots/f0_code.png` shows
