@@ -4,6 +4,8 @@ The operating point of each code starts from the state the part powers up into a
 Prints ratio_code0, ratio_code63, step_min_pct and step_max_pct.
 """
 
+from pathlib import Path
+
 import numpy as np
 
 from . import measure, spice, trim
@@ -41,7 +43,7 @@ def main():
     print(f"ratio_code63 = {f0[-1] / mid:.5f}")
     print(f"step_min_pct = {steps.min():.4f}")
     print(f"step_max_pct = {steps.max():.4f}")
-    (spice.Path(spice.environment("SIGNOFF_DIR")) / "f0_by_code.txt").write_text(
+    (Path(spice.environment("SIGNOFF_DIR")) / "f0_by_code.txt").write_text(
         "".join(f"{code} {value:.6g}\n" for code, value in zip(trim.CODES, f0)))
 
 

@@ -9,6 +9,6 @@ transient and reported success from a state that had not settled. At tt and 2.7 
 
 Fix: every whole-circuit run now starts from a power-up, with both supplies ramping from 0 V and every
 node at 0 V. The .ac benches take the node voltages 30 us after that power-up, at the same supply and
-temperature, as ``.nodeset`` values, and leave the logic to the solver, so that the operating point
-converges in a few seconds with no stepping. A run whose operating point still needs the transient
-fallback fails.
+temperature, as ``.nodeset`` values: first the analog nets alone, then all but the logic, then every
+net, since no one choice converged at every corner and mismatch sample. Most operating points then
+converge in a few seconds. A run whose operating point still needs the transient fallback fails.

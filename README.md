@@ -114,8 +114,9 @@ The whole circuit has no operating point that ngspice finds reliably from zero (
 the VDDD detector and the self-biased references all have more than one state), so every
 whole-circuit run starts from a power-up: both supplies ramp from 0 V with every node at 0 V.
 The .ac benches then solve their operating point from the node voltages 30 us after that power-up,
-at the same supply and temperature, leaving the trim bits' logic to the solver. A run whose
-operating point falls back to ngspice's transient op fails.
+at the same supply and temperature, given as nodesets: first the analog nets alone, then all but the
+logic, then every net, until one converges. A run whose operating point falls back to ngspice's
+transient op fails.
 
 | Bench | Kind | Figures | Rows |
 |---|---|---|---|
