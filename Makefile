@@ -4,7 +4,7 @@ CONFIG ?= signoff/argon_tone.toml
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test unit signoff sim cases pending
+.PHONY: main test unit layout layout-plot signoff sim cases pending crossings
 
 # Whole circuit at typical: f0, gain and supply current
 main:
@@ -13,7 +13,7 @@ main:
 	signoff sim $(CONFIG) idle --corner tt
 
 # Python tests, every configuration through signoff, then the open items
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	python3 -m pytest -q tests
@@ -24,9 +24,34 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
+# The drawn core, by Magic in batch: build/layout/cccii.gds
+# Magic exits 0 after a Tcl error, so the script's last line is looked for in its log.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/cccii.gds
+	cd build/layout && $(MAGIC) ../../layout/cccii.tcl > cccii.log 2>&1
+	@grep "^cccii:" build/layout/cccii.log || (tail -5 build/layout/cccii.log; rm -f build/layout/cccii.gds; exit 1)
+
+# The layout's picture for the datasheet
+layout-plot: layout
+	klayout -zz -r doc/plots/layout_plot.py -rd gds=build/layout/cccii.gds -rd png=doc/plots/cccii_layout.png
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Each block's shortest bench at the crossing corners, outside CI, four at a time: build/crossings/*.log
+CROSSING_CORNERS := ss_hot ff_cold ff_wcs ss_bcs
+CROSSING_BENCHES := references dac cccii buffer levels
+
+crossings: layout
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench $$corner"; done; done | xargs -P 4 -L 1 sh -c \
+	  'signoff sim crossings/argon_tone.toml $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@grep -h "^row\|^[a-z]* [a-z_]*: " build/crossings/*.log
 
 # One bench at one corner while designing: make sim BENCH=tone CORNER=slow_cold
 sim:

@@ -142,3 +142,49 @@ def overshoot_pct(time, value, step_time):
         raise MeasurementError("the response shows no step")
     beyond = (after - final) / change
     return max(0.0, float(beyond.max()) * 100.0)
+
+
+def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain by Tian's method from the two runs of the probe, positive for negative feedback.
+
+    The probe's 0 V source has its + side on the loop's input and carries i from + to -; its
+    current source feeds the + side. v and i are the + side's voltage and the source's current, with
+    the voltage injected (v_voltage, i_voltage) and with the current injected (v_current, i_current).
+    """
+    values = [np.asarray(value, dtype=complex) for value in (v_voltage, i_voltage, v_current, i_current)]
+    if values[0].ndim != 1 or values[0].size == 0 or any(value.shape != values[0].shape for value in values):
+        raise MeasurementError("the probe's four responses must be equal, non-empty sweeps")
+    if not all(np.all(np.isfinite(value)) for value in values):
+        raise MeasurementError("a probe response holds a value that is not finite")
+    v1, i1, v2, i2 = values
+    inner = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    if np.any(inner == 0) or np.any(inner == 1):
+        raise MeasurementError("the probe responses give no loop gain")
+    return -1 / (1 - 1 / inner)
+
+
+def phase_margin(frequency, loop_gain):
+    """Smallest phase margin over the unity-gain crossings of a loop gain, and the crossing's frequency.
+
+    The loop gain is positive at the sweep's low end for negative feedback, and the phase is followed
+    continuously from there.
+    """
+    frequency, loop_gain = check_sweep(frequency, loop_gain)
+    magnitude = np.abs(loop_gain)
+    if not loop_gain[0].real > 0:
+        raise MeasurementError("the loop gain is not negative feedback at the low end of the sweep")
+    if magnitude[0] <= 1:
+        raise MeasurementError("the loop gain is below unity at the low end of the sweep")
+    if magnitude[-1] >= 1:
+        raise MeasurementError("the loop gain is still above unity at the high end of the sweep")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    log_f = np.log(frequency)
+    log_m = np.log(magnitude)
+    worst = None
+    for index in np.nonzero(np.diff(np.sign(log_m)) != 0)[0]:
+        share = log_m[index] / (log_m[index] - log_m[index + 1])
+        crossing = math.exp(log_f[index] + share * (log_f[index + 1] - log_f[index]))
+        margin = 180.0 + phase[index] + share * (phase[index + 1] - phase[index])
+        if worst is None or margin < worst[0]:
+            worst = (float(margin), crossing)
+    return worst

@@ -1,7 +1,6 @@
 """Figures from the runs of the deck benches, read from $SIGNOFF_DIR.
 
     python3 -m argontone.post tone     gain of the whole-circuit transient
-    python3 -m argontone.post step     overshoot of each loop after a small step
 """
 
 import sys
@@ -23,22 +22,8 @@ def tone(folder):
     print(f"thd_out_pct = {distortion.thd_pct(time, output, TONE_HZ):.4f}")
 
 
-# loop: (column of step.txt, step time, end of its window), as bench/step.sp applies them
-STEPS = {"ptat": (1, 50e-6, 70e-6), "vref": (2, 70e-6, 85e-6), "conveyor": (3, 85e-6, 100e-6)}
-
-
-def step(folder):
-    table = measure.read_table(folder / "step.txt", 4, least_rows=10)
-    time = table[:, 0]
-    for loop, (column, start, end) in STEPS.items():
-        window = (time > start - 5e-6) & (time <= end)
-        overshoot = measure.overshoot_pct(time[window], table[window, column], start)
-        print(f"overshoot_pct = {overshoot:.3f}")
-        print(f"{loop}: {overshoot:.3f} %", file=sys.stderr)
-
-
 def main(argv):
-    commands = {"tone": tone, "step": step}
+    commands = {"tone": tone}
     if len(argv) != 2 or argv[1] not in commands:
         print(__doc__, file=sys.stderr)
         return 2

@@ -100,20 +100,33 @@ def power_up_state(name, code, source, temp=None, vdd=None):
     The whole circuit's operating point is found from the state it powers up into, so that a
     self-biased block cannot be solved into a state that the part never reaches.
     """
-    deck = "\n".join([
-        f"* argon_tone power-up for {name}",
-        header(temp=temp, vdd=vdd),
-        circuit(code, source, RAMP_SUPPLY, RAMP_LOGIC),
-        ".control",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "tran 5n 30u 29.9u 5n uic",
-        f"wrdata {name}_settled.txt all",
-        ".endc",
-        ".end",
-        "",
-    ])
-    path = run(f"{name}_power_up", deck, [f"{name}_settled.txt"])[0]
+    def deck(options):
+        return "\n".join([
+            f"* argon_tone power-up for {name}",
+            header(temp=temp, vdd=vdd),
+            options,
+            circuit(code, source, RAMP_SUPPLY, RAMP_LOGIC),
+            ".control",
+            "set wr_vecnames",
+            "set wr_singlescale",
+            "tran 5n 30u 29.9u 5n uic",
+            f"wrdata {name}_settled.txt all",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    # At ss, -40 C and 2.3 V the part enables about 9.4 us into the ramp, when VDDD_OK trips, and
+    # ngspice stopped there with a timestep too small. trtol=1 gets through but takes five times as
+    # long, so it is the second try, after a timestep failure only.
+    try:
+        path = run(f"{name}_power_up", deck(""), [f"{name}_settled.txt"])[0]
+    except SimulationError:
+        log = Path(environment("SIGNOFF_DIR")) / f"{name}_power_up.log"
+        if "Timestep too small" not in log.read_text():
+            raise
+        log.rename(log.with_name(f"{name}_power_up_first.log"))
+        path = run(f"{name}_power_up", deck(".option trtol=1"), [f"{name}_settled.txt"])[0]
     with path.open() as table:
         names = table.readline().split()
         last = None
@@ -130,11 +143,19 @@ def power_up_state(name, code, source, temp=None, vdd=None):
     return state
 
 
+# Each selection is tried with ngspice's default sparse solver and then with KLU. With the extracted
+# core, whose three dummy npn13G2 sit with every terminal on VSS, the default solver found no
+# operating point at slow_cold from any selection while KLU did; at tt it was the other way round.
+SOLVERS = (("sparse", ""), ("KLU", ".option klu"))
+
+
 def run_from_state(name, state, deck_for, outputs):
     """Run a deck whose operating point starts from a power-up state, trying each nodeset selection."""
     failures = []
-    for label, chosen in SELECTIONS:
-        nodeset = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in state.items() if chosen(node))
+    for (label, chosen), (solver, option) in ((selection, solver) for selection in SELECTIONS for solver in SOLVERS):
+        label = f"{label}, {solver}"
+        nodeset = "\n".join([option] + [f".nodeset v({node})={value:.9g}"
+                                         for node, value in state.items() if chosen(node)])
         try:
             return run(name, deck_for(nodeset), outputs)
         except SimulationError as error:

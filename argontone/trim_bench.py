@@ -1,6 +1,7 @@
 """Command bench `trim`: trim at 2.5 V and 27 C, then f0, gain and drift at the trimmed code.
 
-Prints f0_error_pct at the row's supply and 27 C, gain at -40, 27 and 95 C, and drift_pct.
+Prints f0_error_pct at the row's supply and 27 C, gain and the Z-mirror input's VSD at -40, 27 and 95 C,
+and drift_pct.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +13,7 @@ TRIM_TEMP = 27
 TEMPERATURES = (27, -40, 95)
 SWEEP = "ac dec 200 100k 10meg"
 SOURCE = "VSOURCE source 0 dc 0 ac 1"
+MIRROR_INPUT = "xdut.xcore.mirror_input"
 
 
 def response(name, code, vdd, temperature):
@@ -34,7 +36,17 @@ def response(name, code, vdd, temperature):
         ])
 
     path = spice.run_from_state(name, state, deck, [f"{name}.txt"])[0]
-    return measure.bandpass(*measure.read_response(path))
+    figures = measure.bandpass(*measure.read_response(path))
+    figures["z_input_vsd"] = z_mirror_vsd(name, state)
+    return figures
+
+
+def z_mirror_vsd(name, state):
+    """Voltage across the Z-mirror input in the settled power-up state."""
+    for node in ("vdd", MIRROR_INPUT):
+        if node not in state:
+            raise spice.SimulationError(f"the power-up state of {name} holds no {node}")
+    return state["vdd"] - state[MIRROR_INPUT]
 
 
 def measure_at(name, code, vdd, temperatures):
@@ -60,6 +72,8 @@ def main():
     print(f"f0_error_pct = {(f0_room / trim.TARGET_HZ - 1.0) * 100.0:.4f}")
     for temperature in TEMPERATURES:
         print(f"gain = {figures[temperature]['gain']:.5f}")
+    for temperature in TEMPERATURES:
+        print(f"z_input_vsd = {figures[temperature]['z_input_vsd']:.4f}")
     drift, _ = measure.largest_deviation_pct(
         {temperature: figures[temperature]["f0"] for temperature in TEMPERATURES}, f0_room)
     print(f"drift_pct = {drift:.4f}")

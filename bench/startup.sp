@@ -1,8 +1,11 @@
 argon_tone startup: I0 after a 10 us supply ramp, after EN rises, and with VDDD absent
 
 * Options
-* trtol=1 keeps the time steps short when EN rises at fast_hot; with the default, ngspice stopped
-* there with a timestep too small in the conveyor's cascode.
+* trtol=1 keeps the time steps short when EN rises at fast_hot; with the default or trtol=3, ngspice
+* stopped there with a timestep too small in the conveyor's pull-up pair.
+* Every event is microseconds long, so the largest step is 100 ns and the PWL corners and the
+* truncation error set the short steps. At tt most of the run is the 0.2 us after EN, when X starts
+* to charge C2, where trtol=1 holds the steps near 10 ps.
 .option method=gear reltol=1e-4 trtol=1
 
 * Events; VDD always ramps from 0 V in 10 us with every node starting at 0 V
@@ -28,7 +31,7 @@ let i0_scale = 1e9
 
 * Supply ramp
 save v(vdd) @q.xdut.xcore.xqupper.qnpn13g2[ic]
-tran 5n 80u 0 5n uic
+tran 100n 80u 0 100n uic
 let i0_ramp_now = @q.xdut.xcore.xqupper.qnpn13g2[ic]
 meas tran vdd_final find v(vdd) at=80u
 let ramp_check = 10e-6*2.3/vdd_final + 20e-6
@@ -43,7 +46,7 @@ echo "i0_final_ua = $&i0_final_ua"
 alterparam enable_start=0
 reset
 save v(vdd) @q.xdut.xcore.xqupper.qnpn13g2[ic]
-tran 5n 100u 0 5n uic
+tran 100n 100u 0 100n uic
 let i0_enable_now = @q.xdut.xcore.xqupper.qnpn13g2[ic]
 meas tran i0_enable find i0_enable_now at=60u
 meas tran i0_enable_final avg i0_enable_now from=90u to=100u
@@ -56,7 +59,7 @@ alterparam logic_start=0
 alterparam logic_end=0
 reset
 save v(vdd) @q.xdut.xcore.xqupper.qnpn13g2[ic]
-tran 5n 60u 0 5n uic
+tran 100n 60u 0 100n uic
 let i0_absent_now = @q.xdut.xcore.xqupper.qnpn13g2[ic]
 let i0_absent_size = abs(i0_absent_now)
 meas tran i0_absent_max max i0_absent_size from=0 to=60u
@@ -67,7 +70,7 @@ echo "i0_off_na = $&i0_off_na"
 alterparam logic_start=1
 reset
 save v(vdd) @q.xdut.xcore.xqupper.qnpn13g2[ic]
-tran 5n 80u 0 5n uic
+tran 100n 80u 0 100n uic
 let i0_removed_now = @q.xdut.xcore.xqupper.qnpn13g2[ic]
 let i0_removed_size = abs(i0_removed_now)
 meas tran i0_removed_max max i0_removed_size from=60u to=80u

@@ -85,3 +85,63 @@ A second reading of the plan found three more cases. Each was checked against th
      - The I0 mirror is part of ``cccii``. The ``dac`` sinks one I0 from the conveyor's IIN
        input, and the block table states that interface.
      - block interface; the drawn core is still open (``cccii_layout``)
+
+Review of the first landing
+---------------------------
+
+The landed circuit was read block by block and simulated at its worst cases. Each finding was
+repaired in this issue; the figures of the fixes come from the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At fast_hot and -40 C the Z-mirror input kept 0.124 V across it, one NPN VBE under its
+       gate; the Z copy rose to 1.100 times its input and f0 fell 2.69% from its 27 C value.
+     - high
+     - The level shift is a wide PMOS diode in its own well, so the input keeps the difference of
+       two overdrives (``cccii``).
+     - row z_mirror_vsd (bench ``trim``, -40, 27 and 95 C at every corner and supply), f0_drift
+   * - L2
+     - At slow_cold the part trimmed to code 61 and, with mismatch, ran out of codes; one of 8
+       samples ended 3.44% low.
+     - high
+     - 30 DAC reference units centre the span, and the PTAT pair is 4 against 32 unit emitters,
+       which halves the sigma of I0 (``dac``, ``ptat``).
+     - rows f0_trimmed_mismatch_slow_cold and f0_trimmed_mismatch_fast_hot (8 samples each)
+   * - L3
+     - The cascode-base source of the pull-up cascode had 88 mV across it at slow_cold and gave
+       1.28 of 2.18 uA.
+     - medium
+     - A wider, shorter follower with its body on VDD, and a source of I0/2 (``cccii``).
+     - rows npn_vce, npn_vce_enable_rise, gain_f0
+   * - L4
+     - At slow_cold and 2.5 V the trimmed part had no operating point from its power-up state.
+     - medium
+     - The operating points from the power-up state are solved with KLU, and the power-up that
+       stops with a timestep too small is run again with trtol=1 (``argontone.spice``).
+     - rows f0_trimmed, f0_drift and gain_f0 at slow_cold and 2.5 V
+   * - L5
+     - The whole run took 33 minutes of spec checks before the core was extracted; the start-up
+       bench alone took 18.9 minutes at tt with a 5 ns step limit.
+     - medium
+     - The start-up transients step at up to 100 ns; the step bench runs each loop at its own
+       speed.
+     - the time of ``.ci/run``, in the README
+   * - L6
+     - THD at f0 is 4.2 to 4.9% against the stretch 1%; it is the class-A X port's exponential law.
+     - stretch
+     - None in this issue: the analysis in ``doc/thd.rst`` is the first recorded attempt.
+     - row thd (stretch), open in ``signoff/pending``
+   * - L7
+     - The step bench read 0% overshoot with a 5 ns step limit, below the speed of the fast loops.
+     - medium
+     - Each loop's gain by Tian's probe, a step at 1/50 of its crossover period, 1 pF on the PTAT
+       drive node and 15 fF of feedforward in the VREF follower (``ptat``, ``vref``).
+     - rows loop_phase_margin and stability (bench ``step``)

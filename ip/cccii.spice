@@ -2,10 +2,10 @@
 .subckt cccii Y X Z IIN ENH ENHB VDD VSS
 
 * I0 mirror, input sunk by the DAC
-XPi0_diode IIN IIN VDD VDD sg13_hv_pmos w=4u l=4u $ long for matching, IIN near VDD - 1.1 V
-XPi0_level level IIN VDD VDD sg13_hv_pmos w=4u l=4u $ I0 into the diode stack
-XPi0_sink sink_cascode IIN VDD VDD sg13_hv_pmos w=4u l=4u $ I0 into the NMOS reference
-XPi0_cascode_base cascode_base IIN VDD VDD sg13_hv_pmos w=4u l=4u $ I0 for the cascode base follower
+XPi0_diode IIN IIN VDD VDD sg13_hv_pmos w=8u l=4u $ long for matching, wide so the copies keep 0.15 V of VSD
+XPi0_level level IIN VDD VDD sg13_hv_pmos w=8u l=4u $ I0 into the diode stack
+XPi0_sink sink_cascode IIN VDD VDD sg13_hv_pmos w=8u l=4u $ I0 into the NMOS reference
+XPi0_cascode_base cascode_base IIN VDD VDD sg13_hv_pmos w=4u l=4u $ I0/2 for the cascode base follower, saves supply current
 
 * NMOS sink reference, stacked diodes
 XNref_cascode sink_cascode sink_cascode sink_gate VSS sg13_hv_nmos w=4u l=1u $ unit cascode
@@ -29,10 +29,12 @@ XNx_cascode X sink_cascode x_sink VSS sg13_hv_nmos w=8u l=1u ng=2 $ 2 units
 XNx x_sink sink_gate VSS VSS sg13_hv_nmos w=16u l=4u ng=2 $ 2 units
 
 * pull-up cascode, base one PMOS VSG above X
-* At 2.3 V only 1.23 V lies between X and VDD, so the pull-up pair gets
-* 0.34 to 0.5 V and the cascode the rest above the mirror input.
+* At 2.3 V only 1.22 V lies between X and VDD. The pull-up pair gets 0.16 V at ff and -40 C
+* up to 0.37 V at ss and 95 C, and the cascode the rest above the mirror input.
+* The follower's body is on VDD: its body effect grows with VDD and gives the pull-up pair
+* more room at 2.7 V without taking it from the cascode at 2.3 V.
 XQcascode cascode_collector cascode_base pullup_collector VSS npn13G2 Nx=1 selft=0 $ 2 I0
-XPcascode_follower VSS X cascode_base cascode_base sg13_hv_pmos w=1u l=2u $ VSG = VBE + 0.4 V
+XPcascode_follower VSS X cascode_base VDD sg13_hv_pmos w=2u l=1.5u $ wide, so its source keeps 0.16 V at slow_cold
 
 * cascode base floor
 * While C2 is still low after enable the floor holds the cascode base near
@@ -40,16 +42,18 @@ XPcascode_follower VSS X cascode_base cascode_base sg13_hv_pmos w=1u l=2u $ VSG 
 * out of saturation. It is idle once X is up.
 XNcascode_floor VDD ENH cascode_base VSS sg13_hv_nmos w=2u l=1u $ stronger than the follower at X = 0
 
-* Z mirror, input one VBE above the mirror gate
-* The NPN shift is below the PMOS threshold, so the input device stays
-* saturated with about 0.3 V across it. The output cascode gate sits one
-* more VBE down, which keeps the output device saturated at Z = 1.1 V.
+* Z mirror, input one PMOS VSG above the mirror gate
+* The shift is a wide PMOS diode in its own well, so the input keeps the difference of two
+* overdrives across it, 0.3 V at ff and -40 C. An NPN shift left only 0.11 V there, because
+* VBE rises with cold while the PMOS threshold of the ff corner stays low.
+* The output cascode gate sits one VBE below the mirror gate, which keeps the output
+* device saturated at Z = 1.1 V.
 XPz_switch mirror_input ENHB cascode_collector VDD sg13_hv_pmos w=4u l=0.5u $ 10 mV drop
-XPz_input mirror_input mirror_gate VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ 2 I0 + I0, VSD 0.3 V
-XQz_shift mirror_input mirror_input mirror_gate VSS npn13G2 Nx=1 selft=0 $ I0, gate pole above 100 MHz
+XPz_input mirror_input mirror_gate VDD VDD sg13_hv_pmos w=3u l=2u $ 2 I0 + I0, overdrive 0.3 V above the shift's
+XPz_shift mirror_gate mirror_gate mirror_input mirror_input sg13_hv_pmos w=8u l=1u $ I0, near weak inversion, own well
 XQz_shift_cascode mirror_gate mirror_gate z_cascode_gate VSS npn13G2 Nx=1 selft=0 $ I0
 XNz_shift_sink z_cascode_gate sink_gate VSS VSS sg13_hv_nmos w=8u l=4u $ 1 unit
-XPz_output z_cascode mirror_gate VDD VDD sg13_hv_pmos w=8u l=2u ng=2 $ same as the input
+XPz_output z_cascode mirror_gate VDD VDD sg13_hv_pmos w=3u l=2u $ same as the input
 XPz_cascode Z z_cascode_gate z_cascode z_cascode sg13_hv_pmos w=4u l=0.5u $ saturated at slow_cold
 
 * Z less 2 I0 and the shift current
@@ -72,22 +76,4 @@ XNoff_cascode_base cascode_base ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
 XNoff_cascode_collector cascode_collector ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
 XNoff_x X ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
 XNoff_z Z ENHB VSS VSS sg13_hv_nmos w=1u l=0.5u $ switch
-
-* estimated wire loads
-Cw_iin IIN VSS 10f
-Cw_level level VSS 10f
-Cw_middle middle VSS 5f
-Cw_bottom bottom VSS 10f
-Cw_input_collector input_collector VSS 5f
-Cw_pullup_collector pullup_collector VSS 5f
-Cw_cascode_base cascode_base VSS 5f
-Cw_cascode_collector cascode_collector VSS 5f
-Cw_mirror_input mirror_input VSS 10f
-Cw_mirror_gate mirror_gate VSS 10f
-Cw_z_cascode z_cascode VSS 5f
-Cw_z_cascode_gate z_cascode_gate VSS 5f
-Cw_sink_gate sink_gate VSS 10f
-Cw_sink_cascode sink_cascode VSS 10f
-Cw_x X VSS 20f
-Cw_z Z VSS 20f
 .ends cccii

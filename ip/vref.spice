@@ -38,8 +38,9 @@ XPtop VREF bias_p VDD VDD sg13_hv_pmos w=68u l=4u ng=4 $ seventeen units
 XPfollower shunt_base gate VREF VREF sg13_hv_pmos w=16u l=0.5u ng=2 $ wide for gm at 4 uA
 XNfollower_sink shunt_base IPTAT VSS VSS sg13_hv_nmos w=2u l=1u $ 4 uA, short drain
 XQshunt VREF shunt_base VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter, VCE is VREF
-* The 5 fF feedforward adds a zero near the follower loop's 700 MHz crossover, so a fast load step rings less than 20%.
-XCfeed shunt_base VREF cap_cmim w=1.8u l=1.8u $ 5 fF
+* The feedforward capacitor adds a zero below the follower loop's crossover near 450 MHz.
+* With 5 fF the loop kept 45 to 48 degrees; 15 fF gives about 68.
+XCfeed shunt_base VREF cap_cmim w=3.2u l=3.2u $ 15 fF
 
 * power-down
 XPoff_bias bias_p ENH VDD VDD sg13_hv_pmos w=1u l=0.5u $ switch

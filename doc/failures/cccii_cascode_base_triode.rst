@@ -1,0 +1,10 @@
+Cascode-base source in triode at slow_cold
+==========================================
+
+The base of the pull-up cascode in ``cccii`` is one PMOS VSG above X, fed by a copy of I0. At
+slow_cold (-40 C, 2.3 V, code 61) that VSG left the source device only 88 mV and it gave 1.28 uA
+of the intended 2.18 uA. The cascode base then followed VDD, so the pull-up pair's headroom
+followed VDD one for one and the enable floor was off.
+
+Fix: the follower is wider and shorter (2u/1.5u) with its body on VDD, so its VSG is smaller,
+and the source runs at I0/2 from a long 4u/4u copy, which also saves supply current.
