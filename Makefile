@@ -4,7 +4,7 @@ CONFIG ?= signoff/argon_tone.toml
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test unit layout layout-plot signoff sim cases pending crossings
+.PHONY: main test unit layout layout-plot plots signoff sim cases pending crossings
 
 # Whole circuit at typical: f0, gain and supply current
 main:
@@ -34,6 +34,11 @@ layout:
 	cd build/layout && $(MAGIC) ../../layout/cccii.tcl > cccii.log 2>&1
 	@grep "^cccii:" build/layout/cccii.log || (tail -5 build/layout/cccii.log; rm -f build/layout/cccii.gds; exit 1)
 
+# The datasheet's curves, from the last `signoff run signoff/argon_tone.toml`
+plots:
+	python3 -m pip install -q matplotlib numpy
+	python3 doc/plots/make_plots.py build/signoff/argon_tone/spec
+
 # The layout's picture for the datasheet
 layout-plot: layout
 	klayout -zz -r doc/plots/layout_plot.py -rd gds=build/layout/cccii.gds -rd png=doc/plots/cccii_layout.png
@@ -53,9 +58,9 @@ crossings: layout
 	  'signoff sim crossings/argon_tone.toml $$0 --corner $$1 --samples 0 -j 1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	@grep -h "^row\|^[a-z]* [a-z_]*: " build/crossings/*.log
 
-# One bench at one corner while designing: make sim BENCH=tone CORNER=slow_cold
+# One bench at one corner while designing, without the mismatch samples: make sim BENCH=tone CORNER=slow_cold
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j 1 --out build/sim/$(BENCH)_$(CORNER)
 
 cases:
 	python3 tests/cases/make_cases.py

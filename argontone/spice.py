@@ -143,10 +143,11 @@ def power_up_state(name, code, source, temp=None, vdd=None):
     return state
 
 
-# Each selection is tried with ngspice's default sparse solver and then with KLU. With the extracted
-# core, whose three dummy npn13G2 sit with every terminal on VSS, the default solver found no
-# operating point at slow_cold from any selection while KLU did; at tt it was the other way round.
-SOLVERS = (("sparse", ""), ("KLU", ".option klu"))
+# Each selection is tried with KLU and then with ngspice's default sparse solver. With the extracted
+# core, whose three dummy npn13G2 sit with every terminal on VSS, the sparse solver found no
+# operating point at slow_cold from any selection while KLU did; at tt either one may fail where the
+# other converges. A KLU failure takes about 30 s, a sparse one about 4 minutes, so KLU goes first.
+SOLVERS = (("KLU", ".option klu"), ("sparse", ""))
 
 
 def run_from_state(name, state, deck_for, outputs):

@@ -1,9 +1,10 @@
 """Command bench `trim`: trim at 2.5 V and 27 C, then f0, gain and drift at the trimmed code.
 
 Prints f0_error_pct at the row's supply and 27 C, gain and the Z-mirror input's VSD at -40, 27 and 95 C,
-and drift_pct.
+and drift_pct. A mismatch sample at another corner than tt prints f0_error_pct alone.
 """
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 from . import measure, spice, trim
@@ -11,6 +12,7 @@ from . import measure, spice, trim
 TRIM_VDD = 2.5
 TRIM_TEMP = 27
 TEMPERATURES = (27, -40, 95)
+TYPICAL = "tt"
 SWEEP = "ac dec 200 100k 10meg"
 SOURCE = "VSOURCE source 0 dc 0 ac 1"
 MIRROR_INPUT = "xdut.xcore.mirror_input"
@@ -65,6 +67,14 @@ def main():
     code = trim.production_code(mid["f0"])
     print(f"f0_code32_hz = {mid['f0']:.6g}")
     print(f"trim_code = {code}")
+
+    # A mismatch sample away from the typical corner serves only the repeats of f0_trimmed, so it
+    # measures the trimmed part at 27 C alone.
+    sample = os.environ.get("SIGNOFF_SEED", "") != ""
+    if sample and spice.environment("SIGNOFF_CORNER") != TYPICAL:
+        room = measure_at("trimmed", code, vdd, (TRIM_TEMP,))[TRIM_TEMP]
+        print(f"f0_error_pct = {(room['f0'] / trim.TARGET_HZ - 1.0) * 100.0:.4f}")
+        return
 
     # Trimmed part over temperature
     figures = measure_at("trimmed", code, vdd, TEMPERATURES)

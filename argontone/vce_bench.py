@@ -2,7 +2,8 @@
 
 Transients from 0 V on every node through a 10 us supply ramp to a settled state with EN high and with
 EN low, and then EN falling, EN rising with C2 discharged, VDDD removed with EN high and VDDD returning.
-One vce_max line for each event, and the same figure under the event's own name.
+The EN and VDDD events run again at -40 C. One vce_max line for each run, and the same figure under
+the event's own name.
 """
 
 import re
@@ -31,13 +32,17 @@ EVENTS = {
     "vddd_on": ("VLOGIC vddd 0 pwl(0 0 40u 0 41u {vddd})", "1"),
 }
 
+# The EN and VDDD events again at -40 C, where VBE is largest, whatever the corner's own temperature
+COLD = -40
+COLD_EVENTS = ("en_fall", "en_rise", "vddd_off", "vddd_on")
+
 TRANSISTOR = re.compile(r"^\s*\d+\s*:\s*(q\.\S*npn13g2\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 
 
-def deck(logic, enable, lines):
+def deck(logic, enable, lines, temp=None):
     return "\n".join([
         "* argon_tone vce bench",
-        spice.header(),
+        spice.header(temp=temp),
         spice.circuit(32, SOURCE, RAMP, logic, EN_FOLLOWS.format(level=enable)),
         ".control",
         *lines,
@@ -84,16 +89,17 @@ def largest(path, devices):
 def main():
     devices = transistors()
     print(f"npn_count = {len(devices)}")
+    cases = [(name, name, None) for name in EVENTS] + [(f"{name}_cold", name, COLD) for name in COLD_EVENTS]
     with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = {name: pool.submit(spice.run, f"vce_{name}", deck(logic, enable, event_lines(devices, f"vce_{name}.txt")),
-                                  [f"vce_{name}.txt"])
-                for name, (logic, enable) in EVENTS.items()}
-        paths = {name: run.result()[0] for name, run in runs.items()}
-    for name, path in paths.items():
-        value, device = largest(path, devices)
+        runs = {case: pool.submit(spice.run, f"vce_{case}", deck(*EVENTS[event], event_lines(devices, f"vce_{case}.txt"),
+                                                                 temp), [f"vce_{case}.txt"])
+                for case, event, temp in cases}
+        paths = {case: run.result()[0] for case, run in runs.items()}
+    for case, event, _temp in cases:
+        value, device = largest(paths[case], devices)
         print(f"vce_max = {value:.4f}")
-        print(f"vce_{name} = {value:.4f}")
-        print(f"{name}: {value:.4f} V at {device}", file=sys.stderr)
+        print(f"vce_{event} = {value:.4f}")
+        print(f"{case}: {value:.4f} V at {device}", file=sys.stderr)
 
 
 if __name__ == "__main__":

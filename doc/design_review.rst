@@ -124,8 +124,9 @@ repaired in this issue; the figures of the fixes come from the runs named in the
    * - L4
      - At slow_cold and 2.5 V the trimmed part had no operating point from its power-up state.
      - medium
-     - The operating points from the power-up state are solved with KLU, and the power-up that
-       stops with a timestep too small is run again with trtol=1 (``argontone.spice``).
+     - The operating points from the power-up state are solved with KLU as well as the default
+       solver, and a power-up that stops with a timestep too small is run again with trtol=1
+       (``argontone.spice``).
      - rows f0_trimmed, f0_drift and gain_f0 at slow_cold and 2.5 V
    * - L5
      - The whole run took 33 minutes of spec checks before the core was extracted; the start-up

@@ -91,6 +91,33 @@ The open items are listed in `signoff/pending`, which CI prints: the Verilog-A m
 logic's RTL, bench and flow, the drawn core, the planted faults, the three trim rows at slow_cold
 2.5 V and the two stretch rows.
 
+## Layout
+
+`cccii`, the conveyor with its I0 mirror and power-down switches, is drawn by `layout/cccii.tcl`, a
+Magic script that places the kit's devices (the npn13G2 is the kit's fixed cell) and wires them on
+Metal2 to Metal4. `make layout` writes `build/layout/cccii.gds`. The loop NPNs sit in one row in
+one orientation, the I0 mirror is common-centroid about its diode with MOS dummies at its ends, the
+Z mirror is interdigitated and the NMOS sinks form a 3 x 3 common-centroid array. The plan's NPN
+dummies at the ends of the loop row are left out: with them, and with the kit's self-heating that
+the extracted npn13G2 carry, ngspice found no operating point of the whole circuit. This stays open
+in `signoff/pending`.
+
+![cccii layout](doc/plots/cccii_layout.png)
+
+| Figure | Value |
+|---|---|
+| Size | 92.3 x 120.8 um |
+| Area | 11172 um2 |
+| DRC, the kit's KLayout deck | no violation |
+| LVS | 38 devices and 8 ports match |
+| Extracted wiring | 968.2 fF, capacitance only |
+| conveyor_rx, extracted, tt / slow_cold / fast_hot | 1.044 / 1.033 / 1.054 (0.95 to 1.10) |
+
+These come from `signoff run signoff/cccii.toml` (SIGNOFF PASS), which also plants the layout fault
+`tests/faults/cccii_mirror_output.patch` and sees LVS catch it. In `signoff/argon_tone.toml` the
+`[[cell]]` key gives every bench the core extracted from this layout; the other blocks are
+simulated from their schematics.
+
 ## Using it
 
 The tools are those of the machine image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy,
@@ -102,7 +129,10 @@ ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still
 |---|---|
 | `make main` | the whole circuit at typical: f0, gain and bandwidth (.ac), the tone's gain (transient) and the supply current |
 | `make test` | the Python tests, `signoff run` on every configuration in `signoff/`, then the open items |
-| `make sim BENCH=trim CORNER=slow_cold` | one bench at one corner |
+| `make sim BENCH=trim CORNER=slow_cold` | one bench at one corner, without mismatch samples |
+| `make layout` | draws the core into `build/layout/cccii.gds` (`make layout-plot` redraws its PNG) |
+| `make crossings` | each block's shortest bench at the crossing corners of `crossings/argon_tone.toml`, outside CI |
+| `make plots` | redraws the datasheet curves from the last whole run |
 
 `.ci/run` installs the Python packages and runs `make test`.
 
@@ -115,24 +145,25 @@ the VDDD detector and the self-biased references all have more than one state), 
 whole-circuit run starts from a power-up: both supplies ramp from 0 V with every node at 0 V.
 The .ac benches then solve their operating point from the node voltages 30 us after that power-up,
 at the same supply and temperature, given as nodesets: first the analog nets alone, then all but the
-logic, then every net, until one converges. A run whose operating point falls back to ngspice's
-transient op fails.
+logic, then every net, each with KLU and then with ngspice's default solver, until one converges.
+A run whose operating point falls back to ngspice's transient op fails. A power-up that stops with a
+timestep too small (ss, -40 C, 2.3 V, when VDDD_OK trips) is run once more with `trtol=1`.
 
 | Bench | Kind | Figures | Rows |
 |---|---|---|---|
 | `tone` | deck `bench/tone.sp`, transient with `argontone.post tone` | gain | main_tt, main |
-| `trim` | command `argontone.trim_bench` | f0_error_pct, gain, drift_pct | f0_trimmed, f0_drift, f0_drift_stretch, gain_f0 and the mismatch rows |
+| `trim` | command `argontone.trim_bench` | f0_error_pct, gain, drift_pct, z_input_vsd | f0_trimmed, f0_drift, f0_drift_stretch, gain_f0, z_mirror_vsd and the mismatch rows |
 | `sweep` | command `argontone.sweep_bench`, .ac at all 64 codes | ratio_code0, ratio_code63, step_min_pct, step_max_pct | trim_low, trim_high, trim_monotonic, trim_step |
 | `dac` | deck `bench/dac.sp`, the DAC alone, 64 operating points | dnl_max_lsb, inl_max_lsb, i0_code32_ua | dac_dnl |
 | `startup` | deck `bench/startup.sp`, four transients | i0_error_pct, i0_off_na | startup, i0_vddd_off |
 | `idle` | deck `bench/idle.sp`, transients at codes 32 and 63 | idd_ua | supply_current |
 | `vce` | command `argontone.vce_bench`, six transients | vce_max and one figure for each event | npn_vce, npn_vce_enable_rise, npn_vce_power_down |
-| `step` | deck `bench/step.sp` with `argontone.post step` | overshoot_pct of the PTAT loop, the VREF loop and X | stability |
+| `step` | command `argontone.step_bench`, Tian's probe in each loop, then a step at each loop's own speed | phase_margin_deg, unity_gain_mhz, overshoot_pct | loop_phase_margin, stability |
 | `thd` | command `argontone.thd_bench` | thd_pct | thd |
 | `response` | command `argontone.response_bench`, .ac at code 32 | f0_mhz, gain_f0, bandwidth_mhz, q | none |
 | `headroom` | deck `bench/headroom.sp` | node voltages and VCE of every NPN | none |
 | `references` | deck `bench/references.sp`, ptat and vref | vref_v, vref_zout_ohm, idac_ua | vref_level, vref_impedance |
-| `cccii` | deck `bench/cccii.sp` | rx_ratio, alpha, rnode_ohm | conveyor_rx |
+| `cccii` | deck `bench/cccii.sp` | rx_ratio, alpha, rnode_ohm, z_input_vsd | conveyor_rx (also in `signoff/cccii.toml`) |
 | `buffer` | deck `bench/buffer.sp` | gain, pole_mhz, follower_ua | buffer_gain, buffer_pole, buffer_current |
 | `levels` | deck `bench/levels.sp`, ctrl, level shifters and vddd_ok | enh_on_v, enh_vddd_off_v | none |
 
