@@ -41,6 +41,7 @@ ENABLE = "EEN en 0 vddd 0 1"
 # Power-up: both supplies ramp from 0 in 5 us and every node starts at 0 V (uic)
 RAMP_SUPPLY = "VSUPPLY vdd 0 dc {vdd} pwl(0 0 5u {vdd})"
 RAMP_LOGIC = "VLOGIC vddd 0 dc {vddd} pwl(0 0 5u {vddd})"
+RAMP_SUPPLY_SLOW = "VSUPPLY vdd 0 dc {vdd} pwl(0 0 20u {vdd})"
 
 
 def circuit(code, source, supply=SUPPLY, logic=LOGIC, enable=ENABLE):
@@ -95,38 +96,38 @@ SELECTIONS = (
 
 
 def power_up_state(name, code, source, temp=None, vdd=None):
-    """Node voltages 30 us after a power-up ramp.
+    """Node voltages at the end of a power-up: 25 us after a 5 us ramp, or 20 us after a 20 us one.
 
     The whole circuit's operating point is found from the state it powers up into, so that a
     self-biased block cannot be solved into a state that the part never reaches.
     """
-    def deck(options):
+    def deck(supply, stop):
         return "\n".join([
             f"* argon_tone power-up for {name}",
             header(temp=temp, vdd=vdd),
-            options,
-            circuit(code, source, RAMP_SUPPLY, RAMP_LOGIC),
+            circuit(code, source, supply, RAMP_LOGIC),
             ".control",
             "set wr_vecnames",
             "set wr_singlescale",
-            "tran 5n 30u 29.9u 5n uic",
+            f"tran 5n {stop} {stop - 0.1e-6:.6g} 5n uic",
             f"wrdata {name}_settled.txt all",
             ".endc",
             ".end",
             "",
         ])
 
-    # At ss, -40 C and 2.3 V the part enables about 9.4 us into the ramp, when VDDD_OK trips, and
-    # ngspice stopped there with a timestep too small. trtol=1 gets through but takes five times as
-    # long, so it is the second try, after a timestep failure only.
+    # At -40 C VDDD_OK trips about 4 us after VDDD has settled, so with the 5 us ramp the whole part
+    # enables at once at full VDD, and there ngspice stopped with a timestep too small (ff and ss,
+    # 2.3 V). A power-up that stops so is run again with VDD ramping over 20 us, so that the part
+    # enables while VDD is still rising; it then settles for 20 us as well.
     try:
-        path = run(f"{name}_power_up", deck(""), [f"{name}_settled.txt"])[0]
+        path = run(f"{name}_power_up", deck(RAMP_SUPPLY, 30e-6), [f"{name}_settled.txt"])[0]
     except SimulationError:
         log = Path(environment("SIGNOFF_DIR")) / f"{name}_power_up.log"
         if "Timestep too small" not in log.read_text():
             raise
         log.rename(log.with_name(f"{name}_power_up_first.log"))
-        path = run(f"{name}_power_up", deck(".option trtol=1"), [f"{name}_settled.txt"])[0]
+        path = run(f"{name}_power_up", deck(RAMP_SUPPLY_SLOW, 40e-6), [f"{name}_settled.txt"])[0]
     with path.open() as table:
         names = table.readline().split()
         last = None

@@ -75,8 +75,8 @@ let vce_cccii_qpullup = v(xdut.xcore.pullup_collector)[last] - v(xdut.x)[last]
 echo "vce_cccii_qpullup = $&vce_cccii_qpullup"
 let vce_cccii_qcascode = v(xdut.xcore.cascode_collector)[last] - v(xdut.xcore.pullup_collector)[last]
 echo "vce_cccii_qcascode = $&vce_cccii_qcascode"
-let vce_cccii_qz_shift = v(xdut.xcore.mirror_input)[last] - v(xdut.xcore.mirror_gate)[last]
-echo "vce_cccii_qz_shift = $&vce_cccii_qz_shift"
+let vsd_cccii_z_input = v(vdd)[last] - v(xdut.xcore.mirror_input)[last]
+echo "vsd_cccii_z_input = $&vsd_cccii_z_input"
 let vce_cccii_qz_shift_cascode = v(xdut.xcore.mirror_gate)[last] - v(xdut.xcore.z_cascode_gate)[last]
 echo "vce_cccii_qz_shift_cascode = $&vce_cccii_qz_shift_cascode"
 .endc

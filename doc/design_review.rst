@@ -125,8 +125,8 @@ repaired in this issue; the figures of the fixes come from the runs named in the
      - At slow_cold and 2.5 V the trimmed part had no operating point from its power-up state.
      - medium
      - The operating points from the power-up state are solved with KLU as well as the default
-       solver, and a power-up that stops with a timestep too small is run again with trtol=1
-       (``argontone.spice``).
+       solver, and a power-up that stops with a timestep too small is run again with a 20 us VDD
+       ramp (``argontone.spice``).
      - rows f0_trimmed, f0_drift and gain_f0 at slow_cold and 2.5 V
    * - L5
      - The whole run took 33 minutes of spec checks before the core was extracted; the start-up
@@ -138,7 +138,7 @@ repaired in this issue; the figures of the fixes come from the runs named in the
    * - L6
      - THD at f0 is 4.2 to 4.9% against the stretch 1%; it is the class-A X port's exponential law.
      - stretch
-     - None in this issue: the analysis in ``doc/thd.rst`` is the first recorded attempt.
+     - None in this issue: the analysis "Distortion at f0" is the first recorded attempt.
      - row thd (stretch), open in ``signoff/pending``
    * - L7
      - The step bench read 0% overshoot with a 5 ns step limit, below the speed of the fast loops.

@@ -1,0 +1,133 @@
+Crossings
+=========
+
+Each block's shortest bench was run once at four corners beyond the specification's three, from
+``crossings/argon_tone.toml``, which includes the project's configuration and adds them. CI does not
+run it. The figures below are from ``make crossings``, which runs ``signoff sim
+crossings/argon_tone.toml BENCH --corner CORNER --samples 0`` for the benches references, dac,
+cccii, buffer and levels. ``cccii`` is simulated extracted from its layout, the other blocks from
+their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBTs
+     - VDD (V)
+     - Temperature (C)
+   * - ss_hot
+     - ss
+     - wcs
+     - 2.3
+     - 95
+   * - ff_cold
+     - ff
+     - bcs
+     - 2.3
+     - -40
+   * - ff_wcs
+     - ff
+     - wcs
+     - 2.7
+     - 95
+   * - ss_bcs
+     - ss
+     - bcs
+     - 2.3
+     - -40
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss_hot
+     - ff_cold
+     - ff_wcs
+     - ss_bcs
+   * - VREF, V (vref_level, 1.05 to 1.10)
+     - 1.083
+     - 1.074
+     - 1.088
+     - 1.073
+   * - VREF impedance at 10 MHz, Ohm (vref_impedance, 100)
+     - **144.9**
+     - 74.4
+     - **138.5**
+     - 77.8
+   * - IDAC, uA
+     - 1.134
+     - 0.880
+     - 1.134
+     - 0.880
+   * - DAC DNL, LSB (dac_dnl is a mismatch row; nominal here)
+     - 0.0006
+     - 0.0002
+     - 0.0004
+     - 0.0004
+   * - I0 at codes 0 and 63 over code 32
+     - 0.529, 1.456
+     - 0.529, 1.456
+     - 0.529, 1.456
+     - 0.529, 1.456
+   * - conveyor_rx (0.95 to 1.10)
+     - 1.069
+     - 1.026
+     - 1.070
+     - 1.026
+   * - Z-mirror input VSD at I0 = 2.1 uA, V
+     - 0.515
+     - 0.372
+     - 0.495
+     - 0.387
+   * - Least NPN VCE in the conveyor, V
+     - 0.337
+     - 0.181
+     - 0.393
+     - 0.263
+   * - alpha at 100 kHz
+     - 0.990
+     - 0.999
+     - 0.993
+     - 0.996
+   * - Buffer pole, MHz (buffer_pole, 17)
+     - **12.6**
+     - 29.0
+     - **15.6**
+     - 26.5
+   * - Buffer gain (buffer_gain, 0.9)
+     - 0.942
+     - 0.972
+     - 0.953
+     - 0.970
+   * - Buffer follower current, uA (buffer_current, 8)
+     - 10.2
+     - 17.5
+     - 12.7
+     - 16.1
+   * - ENH delay after EN, ns
+     - 2.96
+     - 1.81
+     - 1.53
+     - 2.93
+   * - ENH with VDDD off, V
+     - 1.3e-8
+     - 1.5e-10
+     - 1.0e-7
+     - 3.6e-12
+
+Every block works at every crossing. Two rows are missed, both where the corner is hot and the
+resistors are wcs, so that the currents biased over rppd are lowest while the devices' gm per
+current is lowest too:
+
+- buffer_pole: 12.6 MHz at ss_hot and 15.6 MHz at ff_wcs against 17 MHz. The follower runs in weak
+  inversion, so its gm is its current over n VT and falls with heat; the pole would need about 35%
+  more follower current at ss_hot.
+- vref_impedance: 144.9 and 138.5 Ohm against 100 Ohm. The follower loop's shunt and its gain fall
+  the same way.
+
+Both need more supply current, and supply_current has 1.6 uA of room at tt, so neither is mended in
+this issue. Both cases are listed in ``signoff/pending`` with these figures.

@@ -147,7 +147,8 @@ The .ac benches then solve their operating point from the node voltages 30 us af
 at the same supply and temperature, given as nodesets: first the analog nets alone, then all but the
 logic, then every net, each with KLU and then with ngspice's default solver, until one converges.
 A run whose operating point falls back to ngspice's transient op fails. A power-up that stops with a
-timestep too small (ss, -40 C, 2.3 V, when VDDD_OK trips) is run once more with `trtol=1`.
+timestep too small (-40 C, 2.3 V, when VDDD_OK trips at full VDD) is run once more with VDD ramping
+over 20 us, so that the part enables while VDD is still rising.
 
 | Bench | Kind | Figures | Rows |
 |---|---|---|---|
