@@ -2,9 +2,9 @@ Headroom of the conveyor
 ========================
 
 The node voltages below are from bench ``headroom`` (``signoff sim signoff/argon_tone.toml headroom
---corner slow_cold`` and ``--corner fast_hot``), on the schematic of the whole circuit at code 32,
-40 us after power-up. They were read once for this record. slow_cold is ss, 2.3 V, -40 C with wcs
-resistors, capacitors and HBTs; fast_hot is ff, 2.7 V, 95 C with bcs.
+--corner slow_cold`` and ``--corner fast_hot``), on the whole circuit at code 32 with ``cccii``
+extracted from its layout, 40 us after power-up. They were read once for this record. slow_cold is
+ss, 2.3 V, -40 C with wcs resistors, capacitors and HBTs; fast_hot is ff, 2.7 V, 95 C with bcs.
 
 Conveyor stack
 --------------
@@ -20,62 +20,61 @@ Conveyor stack
      - 2.700
    * - Y
      - 1.080
-     - 1.078
+     - 1.077
    * - X = Z
      - 1.081
      - 1.078
    * - VREF
      - 1.080
-     - 1.078
+     - 1.077
    * - OUT
-     - 1.791
-     - 1.529
+     - 1.790
+     - 1.528
    * - I0 mirror input (IIN)
-     - 1.230
-     - 1.666
+     - 1.315
+     - 1.811
    * - input follower emitter (bottom)
-     - 0.309
-     - 0.483
+     - 0.308
+     - 0.480
    * - level diode stack, middle
      - 1.081
-     - 1.078
+     - 1.077
    * - level driving the pull-up pair
      - 1.853
-     - 1.673
+     - 1.675
    * - input NPN collector
-     - 1.166
-     - 1.361
+     - 1.092
+     - 1.231
    * - pull-up pair collector
-     - 1.407
-     - 1.672
+     - 1.319
+     - 1.520
    * - pull-up cascode base
-     - 2.193
-     - 2.290
+     - 2.106
+     - 2.140
    * - pull-up cascode collector
-     - 2.045
-     - 2.331
+     - 1.945
+     - 2.093
    * - Z-mirror input
-     - 2.052
-     - 2.343
+     - 1.953
+     - 2.109
    * - Z-mirror gate
-     - 1.281
-     - 1.748
+     - 1.112
+     - 1.450
    * - Z output cascode source
-     - 1.412
-     - 1.900
+     - 1.255
+     - 1.614
    * - Z output cascode gate
-     - 0.509
-     - 1.152
+     - 0.340
+     - 0.853
 
-The pull-up pair has the least headroom: 0.33 V collector to emitter at slow_cold, enough to keep
-it out of saturation at its few microamperes. Its cascode's base sits 0.15 V above its collector at
-slow_cold, a forward bias too small to conduct.
+The pull-up pair has the least headroom: 0.24 V collector to emitter at slow_cold.
+The Z-mirror input keeps 0.35 V across it at slow_cold and 0.59 V at fast_hot (row
+z_mirror_vsd judges it at the trimmed code at -40, 27 and 95 C).
 
 VCE of every NPN
 ----------------
 
-The eight 8x devices of the PTAT pair share their nodes, and so do the two devices of the pull-up
-pair, so one of each is listed.
+Devices that share their nodes are listed once.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +82,11 @@ pair, so one of each is listed.
    * - Device
      - slow_cold (V)
      - fast_hot (V)
-   * - ptat Q1
-     - 0.847
+   * - ptat Q1 (four devices)
+     - 0.846
      - 0.661
-   * - ptat Q8 (eight devices)
-     - 0.801
+   * - ptat Q8 (32 devices)
+     - 0.802
      - 0.597
    * - ptat cascode-gate diode
      - 0.742
@@ -97,28 +96,25 @@ pair, so one of each is listed.
      - 0.594
    * - vref shunt
      - 1.080
-     - 1.078
+     - 1.077
    * - cccii input follower
-     - 0.857
-     - 0.878
+     - 0.785
+     - 0.751
    * - cccii lower level diode
-     - 0.772
-     - 0.595
+     - 0.773
+     - 0.597
    * - cccii upper level diode
-     - 0.772
-     - 0.595
+     - 0.773
+     - 0.597
    * - cccii pull-up pair (two devices)
-     - 0.326
-     - 0.594
+     - 0.239
+     - 0.442
    * - cccii pull-up cascode
-     - 0.638
-     - 0.659
-   * - cccii Z-mirror level shift
-     - 0.771
-     - 0.596
+     - 0.625
+     - 0.573
    * - cccii Z-mirror shift cascode
-     - 0.771
-     - 0.596
+     - 0.772
+     - 0.597
 
 Every NPN stays under the 1.0 V design target at the operating point except the VREF shunt, whose
 collector is VREF itself (1.08 V). The transients of bench ``vce`` cover the ramp and the EN and

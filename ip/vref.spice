@@ -39,8 +39,8 @@ XPfollower shunt_base gate VREF VREF sg13_hv_pmos w=16u l=0.5u ng=2 $ wide for g
 XNfollower_sink shunt_base IPTAT VSS VSS sg13_hv_nmos w=2u l=1u $ 4 uA, short drain
 XQshunt VREF shunt_base VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter, VCE is VREF
 * The feedforward capacitor adds a zero below the follower loop's crossover near 450 MHz.
-* With 5 fF the loop kept 45 to 48 degrees; 15 fF gives about 68.
-XCfeed shunt_base VREF cap_cmim w=3.2u l=3.2u $ 15 fF
+* With 5 fF the loop kept 45 to 48 degrees. 15 fF gave 66 to 69 but 122 Ohm at 10 MHz at slow_cold.
+XCfeed shunt_base VREF cap_cmim w=2.6u l=2.6u $ 10 fF
 
 * power-down
 XPoff_bias bias_p ENH VDD VDD sg13_hv_pmos w=1u l=0.5u $ switch
