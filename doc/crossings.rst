@@ -5,8 +5,9 @@ Each block's shortest bench was run once at four corners beyond the specificatio
 ``crossings/argon_tone.toml``, which includes the project's configuration and adds them. CI does not
 run it. The figures below are from ``make crossings``, which runs ``signoff sim
 crossings/argon_tone.toml BENCH --corner CORNER --samples 0`` for the benches references, dac,
-cccii, buffer and levels. ``cccii`` is simulated extracted from its layout, the other blocks from
-their schematics.
+cccii, buffer and levels, every block from its schematic. The references and cccii benches were
+run again after the VREF follower's feedforward capacitor became 10 fF; the table holds those
+second runs.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +55,10 @@ Results
      - 1.088
      - 1.073
    * - VREF impedance at 10 MHz, Ohm (vref_impedance, 100)
-     - **144.9**
-     - 74.4
-     - **138.5**
-     - 77.8
+     - **133.6**
+     - 67.0
+     - **128.0**
+     - 69.9
    * - IDAC, uA
      - 1.134
      - 0.880
@@ -74,22 +75,22 @@ Results
      - 0.529, 1.456
      - 0.529, 1.456
    * - conveyor_rx (0.95 to 1.10)
+     - not measured
+     - 1.025
      - 1.069
-     - 1.026
-     - 1.070
-     - 1.026
+     - 1.025
    * - Z-mirror input VSD at I0 = 2.1 uA, V
-     - 0.515
-     - 0.372
-     - 0.495
-     - 0.387
+     - not measured
+     - 0.382
+     - 0.502
+     - 0.396
    * - Least NPN VCE in the conveyor, V
-     - 0.337
-     - 0.181
-     - 0.393
-     - 0.263
+     - not measured
+     - 0.182
+     - 0.394
+     - 0.264
    * - alpha at 100 kHz
-     - 0.990
+     - not measured
      - 0.999
      - 0.993
      - 0.996
@@ -119,15 +120,18 @@ Results
      - 1.0e-7
      - 3.6e-12
 
-Every block works at every crossing. Two rows are missed, both where the corner is hot and the
+At ss_hot the cccii bench's enable transient stopped with a timestep too small at 2.2 us, so
+its figures there are missing; a first run at ss_hot, with the core extracted from its layout and
+without the NPN dummies, gave conveyor_rx 1.069, a Z-mirror input VSD of 0.515 V and a least VCE of
+0.337 V. Every other block works at every crossing. Two rows are missed, both where the corner is hot and the
 resistors are wcs, so that the currents biased over rppd are lowest while the devices' gm per
 current is lowest too:
 
 - buffer_pole: 12.6 MHz at ss_hot and 15.6 MHz at ff_wcs against 17 MHz. The follower runs in weak
   inversion, so its gm is its current over n VT and falls with heat; the pole would need about 35%
   more follower current at ss_hot.
-- vref_impedance: 144.9 and 138.5 Ohm against 100 Ohm. The follower loop's shunt and its gain fall
+- vref_impedance: 133.6 and 128.0 Ohm against 100 Ohm. The follower loop's shunt and its gain fall
   the same way.
 
-Both need more supply current, and supply_current has 1.6 uA of room at tt, so neither is mended in
-this issue. Both cases are listed in ``signoff/pending`` with these figures.
+Both need more supply current, and supply_current has about 1.6 uA of room at tt, so neither is
+mended in this issue. Both misses and the missing ss_hot figures are listed in ``signoff/pending``.

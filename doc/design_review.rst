@@ -144,5 +144,6 @@ repaired in this issue; the figures of the fixes come from the runs named in the
      - The step bench read 0% overshoot with a 5 ns step limit, below the speed of the fast loops.
      - medium
      - Each loop's gain by Tian's probe, a step at 1/50 of its crossover period, 1 pF on the PTAT
-       drive node and 15 fF of feedforward in the VREF follower (``ptat``, ``vref``).
+       drive node and 10 fF of feedforward in the VREF follower (``ptat``, ``vref``); vref_impedance
+       is then 108.8 Ohm at slow_cold and open in ``signoff/pending``.
      - rows loop_phase_margin and stability (bench ``step``)

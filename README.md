@@ -96,11 +96,8 @@ logic's RTL, bench and flow, the drawn core, the planted faults, the three trim 
 `cccii`, the conveyor with its I0 mirror and power-down switches, is drawn by `layout/cccii.tcl`, a
 Magic script that places the kit's devices (the npn13G2 is the kit's fixed cell) and wires them on
 Metal2 to Metal4. `make layout` writes `build/layout/cccii.gds`. The loop NPNs sit in one row in
-one orientation, the I0 mirror is common-centroid about its diode with MOS dummies at its ends, the
-Z mirror is interdigitated and the NMOS sinks form a 3 x 3 common-centroid array. The plan's NPN
-dummies at the ends of the loop row are left out: with them, and with the kit's self-heating that
-the extracted npn13G2 carry, ngspice found no operating point of the whole circuit. This stays open
-in `signoff/pending`.
+one orientation with dummies at both ends, the I0 mirror is common-centroid about its diode, the Z
+mirror is interdigitated and the NMOS sinks form a 3 x 3 common-centroid array.
 
 ![cccii layout](doc/plots/cccii_layout.png)
 
@@ -110,13 +107,25 @@ in `signoff/pending`.
 | Area | 11172 um2 |
 | DRC, the kit's KLayout deck | no violation |
 | LVS | 38 devices and 8 ports match |
-| Extracted wiring | 968.2 fF, capacitance only |
+| Extracted wiring | 950.7 fF, capacitance only |
 | conveyor_rx, extracted, tt / slow_cold / fast_hot | 1.044 / 1.033 / 1.054 (0.95 to 1.10) |
 
 These come from `signoff run signoff/cccii.toml` (SIGNOFF PASS), which also plants the layout fault
-`tests/faults/cccii_mirror_output.patch` and sees LVS catch it. In `signoff/argon_tone.toml` the
-`[[cell]]` key gives every bench the core extracted from this layout; the other blocks are
-simulated from their schematics.
+`tests/faults/cccii_mirror_output.patch` and sees LVS catch it. The whole circuit's rows in
+`signoff/argon_tone.toml` simulate `cccii` from its schematic. With the extracted core in every
+bench, a whole run failed to find operating points and timed out: the extracted npn13G2 carry the
+kit's self-heating, where the schematic sets `selft=0`. That item stays open in `signoff/pending`
+with a `tool:` reason, and `signoff/cccii.toml` stands in for it.
+
+## Documents
+
+| Document | File |
+|---|---|
+| Design review: the findings on the plan and on the first landing, with their fixes | `doc/design_review.rst` |
+| Headroom of the conveyor: node voltages and every NPN's VCE at slow_cold and fast_hot | `doc/headroom.rst` |
+| Crossings: each block at four corners beyond the specification's | `doc/crossings.rst` |
+| Distortion at f0: the analysis of the stretch THD row | `doc/thd.rst` |
+| Design failures, each with its cause and fix | `doc/failures/` |
 
 ## Using it
 
