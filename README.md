@@ -49,47 +49,37 @@ I0 = ILSB (36 + code) spans 0.53 to 1.46 times its code-32 value.
 
 ## Results
 
-All figures are from the schematic: no block is drawn yet. Unless a row says otherwise they come from one
-whole `signoff run signoff/argon_tone.toml` (38 minutes on 8 cores) over the three corners of the
-specification: tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, -40 C, wcs passives and HBTs) and fast_hot
-(ff, 2.7 V, 95 C, bcs). The last column is the verdict of that run.
+The figures below come from the CI run of commit 742f00f (`.ci/run` on a clean clone with an empty
+HOME), one whole `signoff run signoff/argon_tone.toml` over tt (2.5 V, 27 C), slow_cold (ss, 2.3 V,
+-40 C, wcs passives and HBTs) and fast_hot (ff, 2.7 V, 95 C, bcs). Every block, `cccii` included,
+is simulated from its schematic; the drawn core is judged on its extracted netlist in the Layout
+section below. That run took 67 minutes on 8 cores, over the 30 minutes that CI aims at, and ended
+in SIGNOFF FAIL: the failures below were added to `signoff/pending` after it, and CI has not run
+since.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| main_tt, main: gain of the whole-circuit tone at code 32 | 0.50 to 0.75 | 0.618 (slow_cold) to 0.642 (tt) | met |
-| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.93% to +0.01% in 8 of 9 runs | open: slow_cold at 2.5 V not measured |
-| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.70% (tt) to 2.69% (fast_hot) in 8 of 9 runs | open, as above |
-| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.532 to 0.722 in 8 of 9 runs | open, as above |
-| f0_trimmed_mismatch, f0_drift_mismatch: 10 samples at tt | ±2%, 3% | -0.36 to +0.43%, 1.40 to 2.17% | met |
-| trim_low, trim_high: f0 at codes 0 and 63 over code 32 | ≤ 0.78, ≥ 1.18 | 0.725 to 0.728, 1.203 to 1.204 | met |
-| trim_monotonic, trim_step: steps between codes | > 0, ≤ 1.5% | 0.49% to 1.41% | met |
-| dac_dnl: 30 mismatch samples at tt | 0.5 LSB | 0.285 LSB | met |
-| startup: I0 20 us after the ramp and after EN | 1% | 0.0007% or less (start-up run below) | met |
-| i0_vddd_off: I0 with VDDD absent | 10 nA | 0.00005 nA or less (start-up run below) | met |
-| supply_current: codes 32 and 63, tt | 100 uA | 87.9 and 97.2 uA | met |
-| npn_vce: every NPN, every event | 1.5 V | 1.147 V (fast_hot, VDDD returning) | met |
-| stability: PTAT loop, VREF loop, X node | 20% | 0% | met |
-| thd (stretch) | 1% | 4.2 to 4.9% | unmet |
-| f0_drift_stretch (stretch) | 1.5% | 1.40 to 2.69% | unmet |
-| vref_level, vref_impedance | 1.05 to 1.10 V, 100 Ω | 1.078 to 1.080 V, 95.5 Ω (slow_cold) | met |
-| conveyor_rx: Rx/(1+α) times 4 I0/VT | 0.95 to 1.10 | 1.031 to 1.064 | met |
+| main_tt, main: gain of the whole-circuit tone at code 32 | 0.50 to 0.75 | 0.634 to 0.654 | met |
+| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.30% to +0.20% | met |
+| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.56% to 2.67% (slow_cold) | met |
+| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.547 to 0.722 | met |
+| f0_trimmed_mismatch, f0_drift_mismatch: 10 samples at tt | ±2%, 3% | -0.09% to +0.52%, 1.62% to 2.18% | met |
+| f0_trimmed_mismatch_slow_cold, _fast_hot: 8 samples each | ±2% | -0.84% to -0.39%, -0.45% to +1.11% | met |
+| z_mirror_vsd: Z-mirror input, trimmed part, -40 to 95 C | 0.30 V | 0.2989 to 0.653 V | missed by 1 mV at fast_hot, 2.7 V, -40 C |
+| trim_low, trim_high, trim_monotonic, trim_step | | measured at one corner only | open: sweep time-outs |
+| dac_dnl: 30 mismatch samples at tt | 0.5 LSB | 0.287 LSB | met |
+| startup, i0_vddd_off | 1%, 10 nA | 0.019%, 0.00018 nA | met |
+| supply_current: codes 32 and 63, tt | 100 uA | 88.4 and 98.4 uA | met |
+| npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | measured at tt only | open: vce bench stopped at slow_cold and fast_hot |
+| stability: overshoot of each loop after a step | 20% | 16.8% (fast_hot) | met |
+| loop_phase_margin | 50 deg | 56.7 to 89.9 deg | met |
+| vref_level, vref_impedance | 1.05 to 1.10 V, 100 Ohm | 1.077 to 1.080 V, 108.8 Ohm (slow_cold) | impedance missed |
+| conveyor_rx | 0.95 to 1.10 | 1.033 to 1.053 | met |
 | buffer_pole, buffer_gain, buffer_current | 17 MHz, 0.9, 8 uA | 18.7 MHz, 0.959, 10.4 uA (slow_cold) | met |
-| npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.146 V, 0.482 V | met |
+| thd, f0_drift_stretch (stretch) | 1%, 1.5% | open, see `signoff/pending` | unmet |
 
-In that run the start-up bench stopped at fast_hot with "timestep too small" when EN rose, so startup
-and i0_vddd_off were not measured there. The bench now runs with `trtol=1`, and its two rows above
-come from `signoff sim signoff/argon_tone.toml startup --corner tt,slow_cold,fast_hot` after that
-change, on the schematic, where every event was measured at every corner. The model and the control
-logic's rows are not built yet.
-
-At tt and code 32 the centre frequency is 1.176 MHz (1.9% above 1.154 MHz, from the trim bench's
-code-32 measurement) with I0 = 2.16 uA; the trim then picks code 29. `doc/plots/f0_code.png` shows
-f0 against code at the three corners and `doc/plots/response_tt.png` the response at tt, both drawn
-by `doc/plots/make_plots.py` from that run.
-
-The open items are listed in `signoff/pending`, which CI prints: the Verilog-A model, the control
-logic's RTL, bench and flow, the drawn core, the planted faults, the three trim rows at slow_cold
-2.5 V and the two stretch rows.
+The open items, each with its reason, are listed in `signoff/pending`, which CI prints. The plots
+in `doc/plots/` other than the layout are from the first landing's run and have not been redrawn.
 
 ## Layout
 
