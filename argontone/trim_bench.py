@@ -71,15 +71,14 @@ def main():
     # A mismatch sample away from the typical corner serves only the repeats of f0_trimmed, so it
     # measures the trimmed part at 27 C alone.
     sample = os.environ.get("SIGNOFF_SEED", "") != ""
-    if sample and spice.environment("SIGNOFF_CORNER") != TYPICAL:
-        room = measure_at("trimmed", code, vdd, (TRIM_TEMP,))[TRIM_TEMP]
-        print(f"f0_error_pct = {(room['f0'] / trim.TARGET_HZ - 1.0) * 100.0:.4f}")
-        return
+    room_only = sample and spice.environment("SIGNOFF_CORNER") != TYPICAL
 
     # Trimmed part over temperature
-    figures = measure_at("trimmed", code, vdd, TEMPERATURES)
+    figures = measure_at("trimmed", code, vdd, (TRIM_TEMP,) if room_only else TEMPERATURES)
     f0_room = figures[TRIM_TEMP]["f0"]
     print(f"f0_error_pct = {(f0_room / trim.TARGET_HZ - 1.0) * 100.0:.4f}")
+    if room_only:
+        return
     for temperature in TEMPERATURES:
         print(f"gain = {figures[temperature]['gain']:.5f}")
     for temperature in TEMPERATURES:

@@ -89,7 +89,10 @@ def largest(path, devices):
 def main():
     devices = transistors()
     print(f"npn_count = {len(devices)}")
-    cases = [(name, name, None) for name in EVENTS] + [(f"{name}_cold", name, COLD) for name in COLD_EVENTS]
+    cases = [(name, name, None) for name in EVENTS]
+    # A corner already at -40 C has run these events there.
+    if float(spice.environment("SIGNOFF_TEMP")) != COLD:
+        cases += [(f"{name}_cold", name, COLD) for name in COLD_EVENTS]
     with ThreadPoolExecutor(max_workers=3) as pool:
         runs = {case: pool.submit(spice.run, f"vce_{case}", deck(*EVENTS[event], event_lines(devices, f"vce_{case}.txt"),
                                                                  temp), [f"vce_{case}.txt"])
