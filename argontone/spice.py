@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,16 +84,51 @@ def run(name, deck, outputs):
 
 
 # Which power-up node voltages become nodesets, tried in this order until an operating point converges
-# without ngspice's transient op. The logic's state follows the code, and held at power-up values a
-# latch or the VDDD detector's hysteresis stalled the solver at some corners, so the first two leave
-# it to the solver; no one choice converged at every corner and mismatch sample.
+# without ngspice's transient op. The state has the deck's own code (see state_at_code), so every net
+# goes first: from the analog nets alone the solver ran into NaN for about 100 s at some corners and
+# samples before it gave up. The other two leave the logic, or all but the analog nets, to the solver.
 ANALOG_NODE = re.compile(r"^(out|in|xdut\.(x|y|vref|i0|idac|ivref|enh|enhb)|xdut\.x(ptat|vref|core|buf|dac)\..*)$")
 LOGIC_NODE = re.compile(r"^(trim\d|xdut\.(b\d|bb\d|d\d|db\d|ok|eno|enob)|xdut\.x(shift\w*|ctrl|ok)\.)")
 SELECTIONS = (
+    ("every net", lambda node: True),
     ("analog nets", ANALOG_NODE.match),
     ("all but the logic", lambda node: not LOGIC_NODE.match(node)),
-    ("every net", lambda node: True),
 )
+
+# Nets of one trim bit: its pin, the control logic's and level shifter's nets, and the DAC units it switches
+BIT_NODE = re.compile(r"^(trim|xdut\.(?:b|bb|d|db)|xdut\.xctrl\.x(?:and|nand)|xdut\.xshift|xdut\.xdac\.(?:tail|xbit))(\d)(.*)$")
+UNIT = re.compile(r"^_\d+")
+BITS = 6
+
+
+def state_at_code(state, from_code, to_code):
+    """A state powered up at one code, with each bit's nets taken from a bit that stood as the new one does.
+
+    A DAC unit takes the value of the first unit of that bit. A net with no such bit is left out.
+    """
+    example = {(from_code >> bit) & 1: bit for bit in range(BITS)}
+    moved = {}
+    for node, value in state.items():
+        match = BIT_NODE.match(node)
+        if not match:
+            moved[node] = value
+            continue
+        prefix, bit, rest = match.groups()
+        source = example.get((to_code >> int(bit)) & 1)
+        if source is None:
+            continue
+        first_unit = UNIT.sub("_01", rest)
+        for candidate in (f"{prefix}{source}{rest}", f"{prefix}{source}{first_unit}"):
+            if candidate in state:
+                moved[node] = state[candidate]
+                break
+    return moved
+
+
+# Many nets hold a few fF at under a volt, less charge than ngspice's default chgtol of 10 fC, so
+# the truncation error of their charge went unchecked and Newton's method failed at the enable edges
+# ("timestep too small"). 0.1 fC takes them into account; the step limit is then 10 ns.
+CHARGE_TOLERANCE = ".option chgtol=1e-16"
 
 
 def power_up_state(name, code, source, temp=None, vdd=None):
@@ -106,10 +142,11 @@ def power_up_state(name, code, source, temp=None, vdd=None):
             f"* argon_tone power-up for {name}",
             header(temp=temp, vdd=vdd),
             circuit(code, source, supply, RAMP_LOGIC),
+            CHARGE_TOLERANCE,
             ".control",
             "set wr_vecnames",
             "set wr_singlescale",
-            f"tran 5n {stop} {stop - 0.1e-6:.6g} 5n uic",
+            f"tran 5n {stop} {stop - 0.1e-6:.6g} 10n uic",
             f"wrdata {name}_settled.txt all",
             ".endc",
             ".end",
@@ -144,24 +181,32 @@ def power_up_state(name, code, source, temp=None, vdd=None):
     return state
 
 
-# Each selection is tried with KLU and then with ngspice's default sparse solver. With the extracted
-# core, whose three dummy npn13G2 sit with every terminal on VSS, the sparse solver found no
-# operating point at slow_cold from any selection while KLU did; at tt either one may fail where the
-# other converges. A KLU failure takes about 30 s, a sparse one about 4 minutes, so KLU goes first.
+# Each selection is tried first by Newton's method alone from the nodesets, with KLU. A failure
+# there takes seconds, where ngspice's gmin and source stepping took one to three minutes to give up.
+# Then each selection is tried with the stepping, with KLU and then with the default sparse solver.
+# With the stepping the analog nets go first: at slow_cold and 95 C only they converged.
+DIRECT = ("Newton alone, KLU", ".option klu gminsteps=0 srcsteps=0")
 SOLVERS = (("KLU", ".option klu"), ("sparse", ""))
+EVERY_NET, ANALOG_NETS, ALL_BUT_LOGIC = SELECTIONS
+DIRECT_ATTEMPTS = tuple((selection, DIRECT) for selection in SELECTIONS)
+ATTEMPTS = DIRECT_ATTEMPTS + tuple((selection, solver) for solver in SOLVERS
+                                   for selection in (ANALOG_NETS, EVERY_NET, ALL_BUT_LOGIC))
 
 
-def run_from_state(name, state, deck_for, outputs):
+def run_from_state(name, state, deck_for, outputs, attempts=ATTEMPTS):
     """Run a deck whose operating point starts from a power-up state, trying each nodeset selection."""
     failures = []
-    for (label, chosen), (solver, option) in ((selection, solver) for selection in SELECTIONS for solver in SOLVERS):
+    for (label, chosen), (solver, option) in attempts:
         label = f"{label}, {solver}"
         nodeset = "\n".join([option] + [f".nodeset v({node})={value:.9g}"
                                          for node, value in state.items() if chosen(node)])
+        started = time.monotonic()
         try:
             return run(name, deck_for(nodeset), outputs)
         except SimulationError as error:
             failures.append(f"{label}: {error}")
+            print(f"{name}: no operating point from {label} in {time.monotonic() - started:.0f} s: {error}",
+                  file=sys.stderr)
     raise SimulationError(f"no operating point for {name}; " + "; ".join(failures))
 
 

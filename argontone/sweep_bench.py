@@ -1,6 +1,7 @@
 """Command bench `sweep`: f0 at all 64 codes, at the corner's supply and temperature.
 
-The operating point of each code starts from the state the part powers up into at code 32.
+The part powers up once at code 32. Each code's operating point starts from that state with the
+code's own logic, one ngspice run each, so that a code whose operating point fails is tried again alone.
 Prints ratio_code0, ratio_code63, step_min_pct and step_max_pct.
 """
 
@@ -12,30 +13,30 @@ from . import measure, spice, trim
 from .trim_bench import SOURCE, SWEEP
 
 
+def deck(code, nodeset):
+    return "\n".join([
+        f"* argon_tone sweep bench, code {code}",
+        spice.header(),
+        spice.circuit(code, SOURCE),
+        nodeset,
+        ".control",
+        SWEEP,
+        "let h = v(out)/v(in)",
+        f"wrdata sweep_{code}.txt h",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
 def main():
     state = spice.power_up_state("sweep", trim.MID_CODE, SOURCE)
-
-    def deck(nodeset):
-        lines = [
-            "* argon_tone sweep bench",
-            spice.header(),
-            spice.circuit(trim.MID_CODE, SOURCE),
-            nodeset,
-            ".control",
-        ]
-        for code in trim.CODES:
-            lines += [
-                f"alterparam code={code}",
-                "reset",
-                SWEEP,
-                "let h = v(out)/v(in)",
-                f"wrdata sweep_{code}.txt h",
-            ]
-        return "\n".join(lines + [".endc", ".end", ""])
-
-    paths = spice.run_from_state("sweep", state, deck, [f"sweep_{code}.txt" for code in trim.CODES])
-
-    f0 = np.array([measure.bandpass(*measure.read_response(path))["f0"] for path in paths])
+    f0 = []
+    for code in trim.CODES:
+        path = spice.run_from_state(f"sweep_{code}", spice.state_at_code(state, trim.MID_CODE, code),
+                                    lambda nodeset, code=code: deck(code, nodeset), [f"sweep_{code}.txt"])[0]
+        f0.append(measure.bandpass(*measure.read_response(path))["f0"])
+    f0 = np.array(f0)
     steps = (f0[1:] / f0[:-1] - 1.0) * 100.0
     mid = f0[trim.MID_CODE]
     print(f"f0_code32_hz = {mid:.6g}")

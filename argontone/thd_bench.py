@@ -5,21 +5,21 @@ temperature, at the pilot frequency that the trim centres f0 on, from power-up.
 """
 
 from . import distortion, spice, trim
-from .trim_bench import TRIM_TEMP, TRIM_VDD, measure_at
+from .trim_bench import production_trim
 
 SOURCE = f"VSOURCE source 0 dc 0 sin(0 25m {trim.TARGET_HZ})"
 PERIODS = 4
 
 
 def main():
-    mid = measure_at("trim_code32", trim.MID_CODE, TRIM_VDD, (TRIM_TEMP,))[TRIM_TEMP]
-    code = trim.production_code(mid["f0"])
+    _state, _f0_mid, code = production_trim()
     print(f"trim_code = {code}")
 
     deck = "\n".join([
         "* argon_tone thd bench",
         spice.header(),
         spice.circuit(code, SOURCE, spice.RAMP_SUPPLY, spice.RAMP_LOGIC),
+        spice.CHARGE_TOLERANCE,
         ".control",
         "set wr_singlescale",
         "save v(out)",

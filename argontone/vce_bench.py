@@ -1,9 +1,11 @@
 """Command bench `vce`: largest collector-emitter voltage of any npn13G2.
 
-Transients from 0 V on every node through a 10 us supply ramp to a settled state with EN high and with
-EN low, and then EN falling, EN rising with C2 discharged, VDDD removed with EN high and VDDD returning.
-The EN and VDDD events run again at -40 C. One vce_max line for each run, and the same figure under
-the event's own name.
+Two transients walk the part through its events, each event 20 us or more after the last so that it
+starts from a settled state. Both start from 0 V on every node with a 10 us VDD ramp.
+- enable: EN low through the ramp, EN rising at 30 us with C2 discharged, EN falling at 50 us.
+- logic supply: EN high through the ramp, VDDD removed at 30 us, VDDD returning at 50 us.
+Both run at the corner's temperature and again at -40 C, where VBE is largest. Each event's window
+gives one vce_max line and the same figure under the event's own name.
 """
 
 import re
@@ -19,31 +21,38 @@ SOURCE = "VSOURCE source 0 dc 0"
 RAMP = "VSUPPLY vdd 0 pwl(0 0 10u {vdd})"
 LOGIC_ON = "VLOGIC vddd 0 {vddd}"
 EN_FOLLOWS = "VENABLE enable 0 {level}\nBEN en 0 v=v(vddd)*v(enable)"
-RUN = "tran 5n 80u 0 5n uic"
+FIRST, SECOND, END = 30e-6, 50e-6, 75e-6
 
-# Every event starts from 0 V on every node with a 10 us VDD ramp; the event itself is at 40 us.
-# event: (logic supply, EN control from 0 to 1)
-EVENTS = {
-    "en_high": (LOGIC_ON, "1"),
-    "en_low": (LOGIC_ON, "0"),
-    "en_fall": (LOGIC_ON, "pwl(0 1 40u 1 40.02u 0)"),
-    "en_rise": (LOGIC_ON, "pwl(0 0 40u 0 40.02u 1)"),
-    "vddd_off": ("VLOGIC vddd 0 pwl(0 {vddd} 40u {vddd} 41u 0)", "1"),
-    "vddd_on": ("VLOGIC vddd 0 pwl(0 0 40u 0 41u {vddd})", "1"),
+# With the default chgtol ngspice stopped with a timestep too small just after EN fell at fast_hot
+# and -40 C, and 5.6 us after VDDD returned at slow_cold (see spice.CHARGE_TOLERANCE). With it, EN
+# falling at tt and -40 C still stopped so; a run that stops is run again with trtol=3 as well,
+# which got through there. Its first log is kept.
+OPTIONS = spice.CHARGE_TOLERANCE
+RETRY_OPTIONS = f"{spice.CHARGE_TOLERANCE} trtol=3"
+RUN = f"tran 5n {END:.6g} 0 5n uic"
+
+# run: (logic supply, EN control, events as (name, start, end, starts with C2 discharged))
+RUNS = {
+    "enable": (LOGIC_ON, "pwl(0 0 30u 0 30.02u 1 50u 1 50.02u 0)",
+               (("en_low", 0.0, FIRST, True), ("en_rise", FIRST, SECOND, True), ("en_fall", SECOND, END, False))),
+    "logic_supply": ("VLOGIC vddd 0 pwl(0 {vddd} 30u {vddd} 31u 0 50u 0 51u {vddd})", "1",
+                     (("en_high", 0.0, FIRST, True), ("vddd_off", FIRST, SECOND, False),
+                      ("vddd_on", SECOND, END, True))),
 }
 
-# The EN and VDDD events again at -40 C, where VBE is largest, whatever the corner's own temperature
+# C2 counts as discharged at an event's start with X under this
+DISCHARGED = 0.01
 COLD = -40
-COLD_EVENTS = ("en_fall", "en_rise", "vddd_off", "vddd_on")
 
 TRANSISTOR = re.compile(r"^\s*\d+\s*:\s*(q\.\S*npn13g2\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 
 
-def deck(logic, enable, lines, temp=None):
+def deck(logic, enable, lines, temp=None, options=OPTIONS):
     return "\n".join([
         "* argon_tone vce bench",
         spice.header(temp=temp),
         spice.circuit(32, SOURCE, RAMP, logic, EN_FOLLOWS.format(level=enable)),
+        options,
         ".control",
         *lines,
         ".endc",
@@ -54,7 +63,8 @@ def deck(logic, enable, lines, temp=None):
 
 def transistors():
     """Every npn13G2 of the flattened circuit, with its collector and emitter nodes."""
-    spice.run("vce_listing", deck(*EVENTS["en_high"], ["listing e", "quit 0"]), [])
+    logic, enable, _events = RUNS["logic_supply"]
+    spice.run("vce_listing", deck(logic, enable, ["listing e", "quit 0"]), [])
     log = (Path(spice.environment("SIGNOFF_DIR")) / "vce_listing.log").read_text()
     found = {}
     for line in log.splitlines():
@@ -67,42 +77,57 @@ def transistors():
     return found
 
 
-def event_lines(devices, output):
-    nodes = sorted({node for pair in devices.values() for node in pair if node != "0"})
+def run_lines(devices, output):
+    nodes = sorted({node for pair in devices.values() for node in pair if node != "0"} | {"xdut.x"})
     body = ["set wr_singlescale", "save " + " ".join(f"v({node})" for node in nodes), RUN]
     names = []
     for index, (collector, emitter) in enumerate(devices.values()):
         terms = [f"v({node})" if node != "0" else "0" for node in (collector, emitter)]
         body.append(f"let vce{index} = {terms[0]} - {terms[1]}")
         names.append(f"vce{index}")
-    body.append(f"wrdata {output} " + " ".join(names))
+    body.append(f"wrdata {output} v(xdut.x) " + " ".join(names))
     return body
 
 
-def largest(path, devices):
-    table = measure.read_table(path, len(devices) + 1)
-    values = table[:, 1:]
-    column = int(np.argmax(values.max(axis=0)))
-    return float(values[:, column].max()), list(devices)[column]
+def simulate(case, run, temp, devices):
+    logic, enable, _events = RUNS[run]
+    name, lines = f"vce_{case}", run_lines(devices, f"vce_{case}.txt")
+    try:
+        return spice.run(name, deck(logic, enable, lines, temp), [f"{name}.txt"])[0]
+    except spice.SimulationError:
+        log = Path(spice.environment("SIGNOFF_DIR")) / f"{name}.log"
+        if "Timestep too small" not in log.read_text():
+            raise
+        log.rename(log.with_name(f"{name}_first.log"))
+        print(f"{name}: timestep too small, run again with trtol=3", file=sys.stderr)
+        return spice.run(name, deck(logic, enable, lines, temp, RETRY_OPTIONS), [f"{name}.txt"])[0]
 
 
 def main():
     devices = transistors()
     print(f"npn_count = {len(devices)}")
-    cases = [(name, name, None) for name in EVENTS]
-    # A corner already at -40 C has run these events there.
+    cases = [(run, run, None) for run in RUNS]
+    # A corner already at -40 C has run the events there.
     if float(spice.environment("SIGNOFF_TEMP")) != COLD:
-        cases += [(f"{name}_cold", name, COLD) for name in COLD_EVENTS]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = {case: pool.submit(spice.run, f"vce_{case}", deck(*EVENTS[event], event_lines(devices, f"vce_{case}.txt"),
-                                                                 temp), [f"vce_{case}.txt"])
-                for case, event, temp in cases}
-        paths = {case: run.result()[0] for case, run in runs.items()}
-    for case, event, _temp in cases:
-        value, device = largest(paths[case], devices)
-        print(f"vce_max = {value:.4f}")
-        print(f"vce_{event} = {value:.4f}")
-        print(f"{case}: {value:.4f} V at {device}", file=sys.stderr)
+        cases += [(f"{run}_cold", run, COLD) for run in RUNS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {case: pool.submit(simulate, case, run, temp, devices) for case, run, temp in cases}
+        paths = {case: future.result() for case, future in runs.items()}
+    for case, run, _temp in cases:
+        table = measure.read_table(paths[case], len(devices) + 2, least_rows=100)
+        time, x, values = table[:, 0], table[:, 1], table[:, 2:]
+        if time[-1] < END * (1 - 1e-6):
+            raise spice.SimulationError(f"vce_{case} stopped at {time[-1]:.4g} s")
+        for event, start, end, discharged in RUNS[run][2]:
+            x_start = float(np.interp(start, time, x))
+            if discharged and x_start > DISCHARGED:
+                raise spice.SimulationError(f"X is at {x_start:.3f} V at the start of {event} in vce_{case}")
+            window = (time >= start) & (time < end)
+            largest = values[window].max(axis=0)
+            column = int(np.argmax(largest))
+            print(f"vce_max = {largest[column]:.4f}")
+            print(f"vce_{event} = {largest[column]:.4f}")
+            print(f"{case} {event}: {largest[column]:.4f} V at {list(devices)[column]}", file=sys.stderr)
 
 
 if __name__ == "__main__":

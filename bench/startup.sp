@@ -1,12 +1,12 @@
 argon_tone startup: I0 after a 10 us supply ramp, after EN rises, and with VDDD absent
 
 * Options
-* trtol=1 keeps the time steps short when EN rises at fast_hot; with the default or trtol=3, ngspice
-* stopped there with a timestep too small in the conveyor's pull-up pair.
+* Many nets hold a few fF at under a volt, less charge than the default chgtol of 10 fC, so their
+* truncation error went unchecked and ngspice stopped with a timestep too small when EN rose at
+* fast_hot. chgtol of 0.1 fC takes them into account.
 * Every event is microseconds long, so the largest step is 100 ns and the PWL corners and the
-* truncation error set the short steps. At tt most of the run is the 0.2 us after EN, when X starts
-* to charge C2, where trtol=1 holds the steps near 10 ps.
-.option method=gear reltol=1e-4 trtol=1
+* truncation error set the short steps.
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * Events; VDD always ramps from 0 V in 10 us with every node starting at 0 V
 * 1: EN high from the start. 2: EN rises at 40 us on the settled supply.

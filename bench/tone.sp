@@ -1,7 +1,9 @@
 argon_tone tone: whole-circuit transient, 50 mVpp at 1.154 MHz, code 32
 
 * Options
-.option method=gear reltol=1e-4
+* chgtol of 0.1 fC, as in every power-up: with the default ngspice stopped with a timestep too
+* small at slow_cold when the part enabled.
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * Supplies and pins; power-up from 0 V in 5 us, every node starting at 0 V
 VSUPPLY vdd 0 pwl(0 0 5u {vdd})

@@ -106,7 +106,8 @@ repaired in this issue; the figures of the fixes come from the runs named in the
        gate; the Z copy rose to 1.100 times its input and f0 fell 2.69% from its 27 C value.
      - high
      - The level shift is a wide PMOS diode in its own well, so the input keeps the difference of
-       two overdrives (``cccii``).
+       two overdrives (``cccii``); at 16u it keeps 0.33 V at fast_hot and -40 C, where 8u kept
+       0.299 V.
      - row z_mirror_vsd (bench ``trim``, -40, 27 and 95 C at every corner and supply), f0_drift
    * - L2
      - At slow_cold the part trimmed to code 61 and, with mismatch, ran out of codes; one of 8
@@ -124,16 +125,18 @@ repaired in this issue; the figures of the fixes come from the runs named in the
    * - L4
      - At slow_cold and 2.5 V the trimmed part had no operating point from its power-up state.
      - medium
-     - The operating points from the power-up state are solved with KLU as well as the default
-       solver, and a power-up that stops with a timestep too small is run again with a 20 us VDD
-       ramp (``argontone.spice``).
+     - The power-up transients use a charge tolerance of 0.1 fC, which the small nets need at the
+       enable edges, and a power-up that still stops is run again with a 20 us VDD ramp. Operating
+       points start from a state with the deck's own code on every net, by Newton's method alone
+       and then with stepping, with KLU and the default solver (``argontone.spice``).
      - rows f0_trimmed, f0_drift and gain_f0 at slow_cold and 2.5 V
    * - L5
      - The whole run took 33 minutes of spec checks before the core was extracted; the start-up
        bench alone took 18.9 minutes at tt with a 5 ns step limit.
      - medium
-     - The start-up transients step at up to 100 ns; the step bench runs each loop at its own
-       speed.
+     - The start-up transients step at up to 100 ns with a charge tolerance of 0.1 fC in place
+       of ``trtol=1``; the trim and sweep benches power up once and move that state to each code;
+       the vce events run in two transients; the step bench runs each loop at its own speed.
      - the time of ``.ci/run``, in the README
    * - L6
      - THD at f0 is 4.2 to 4.9% against the stretch 1%; it is the class-A X port's exponential law.

@@ -2,9 +2,10 @@ Headroom of the conveyor
 ========================
 
 The node voltages below are from bench ``headroom`` (``signoff sim signoff/argon_tone.toml headroom
---corner slow_cold`` and ``--corner fast_hot``), on the whole circuit at code 32 with ``cccii``
-extracted from its layout, 40 us after power-up. They were read once for this record. slow_cold is
-ss, 2.3 V, -40 C with wcs resistors, capacitors and HBTs; fast_hot is ff, 2.7 V, 95 C with bcs.
+--corner slow_cold`` and ``--corner fast_hot``), on the whole circuit at code 32 with every block,
+``cccii`` included, simulated from its schematic, 40 us after power-up. They were read once for this
+record, with the 16u Z-mirror shift. slow_cold is ss, 2.3 V, -40 C with wcs resistors, capacitors
+and HBTs; fast_hot is ff, 2.7 V, 95 C with bcs.
 
 Conveyor stack
 --------------
@@ -22,8 +23,8 @@ Conveyor stack
      - 1.080
      - 1.077
    * - X = Z
-     - 1.081
-     - 1.078
+     - 1.080
+     - 1.077
    * - VREF
      - 1.080
      - 1.077
@@ -31,8 +32,8 @@ Conveyor stack
      - 1.790
      - 1.528
    * - I0 mirror input (IIN)
-     - 1.315
-     - 1.811
+     - 1.313
+     - 1.809
    * - input follower emitter (bottom)
      - 0.308
      - 0.480
@@ -43,32 +44,32 @@ Conveyor stack
      - 1.853
      - 1.675
    * - input NPN collector
-     - 1.092
-     - 1.231
+     - 1.093
+     - 1.232
    * - pull-up pair collector
-     - 1.319
+     - 1.320
      - 1.520
    * - pull-up cascode base
-     - 2.106
+     - 2.107
      - 2.140
    * - pull-up cascode collector
-     - 1.945
-     - 2.093
+     - 1.896
+     - 2.017
    * - Z-mirror input
-     - 1.953
-     - 2.109
+     - 1.905
+     - 2.035
    * - Z-mirror gate
-     - 1.112
-     - 1.450
+     - 1.104
+     - 1.443
    * - Z output cascode source
-     - 1.255
-     - 1.614
+     - 1.248
+     - 1.605
    * - Z output cascode gate
-     - 0.340
-     - 0.853
+     - 0.332
+     - 0.845
 
 The pull-up pair has the least headroom: 0.24 V collector to emitter at slow_cold.
-The Z-mirror input keeps 0.35 V across it at slow_cold and 0.59 V at fast_hot (row
+The Z-mirror input keeps 0.39 V across it at slow_cold and 0.67 V at fast_hot (row
 z_mirror_vsd judges it at the trimmed code at -40, 27 and 95 C).
 
 VCE of every NPN
@@ -99,7 +100,7 @@ Devices that share their nodes are listed once.
      - 1.077
    * - cccii input follower
      - 0.785
-     - 0.751
+     - 0.752
    * - cccii lower level diode
      - 0.773
      - 0.597
@@ -107,11 +108,11 @@ Devices that share their nodes are listed once.
      - 0.773
      - 0.597
    * - cccii pull-up pair (two devices)
-     - 0.239
-     - 0.442
+     - 0.240
+     - 0.443
    * - cccii pull-up cascode
-     - 0.625
-     - 0.573
+     - 0.576
+     - 0.497
    * - cccii Z-mirror shift cascode
      - 0.772
      - 0.597

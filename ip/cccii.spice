@@ -44,13 +44,13 @@ XNcascode_floor VDD ENH cascode_base VSS sg13_hv_nmos w=2u l=1u $ stronger than 
 
 * Z mirror, input one PMOS VSG above the mirror gate
 * The shift is a wide PMOS diode in its own well, so the input keeps the difference of two
-* overdrives across it, 0.3 V at ff and -40 C. An NPN shift left only 0.11 V there, because
+* overdrives across it, 0.33 V at ff and -40 C (0.30 V with 8u). An NPN shift left only 0.11 V there, because
 * VBE rises with cold while the PMOS threshold of the ff corner stays low.
 * The output cascode gate sits one VBE below the mirror gate, which keeps the output
 * device saturated at Z = 1.1 V.
 XPz_switch mirror_input ENHB cascode_collector VDD sg13_hv_pmos w=4u l=0.5u $ 10 mV drop
 XPz_input mirror_input mirror_gate VDD VDD sg13_hv_pmos w=3u l=2u $ 2 I0 + I0, overdrive 0.3 V above the shift's
-XPz_shift mirror_gate mirror_gate mirror_input mirror_input sg13_hv_pmos w=8u l=1u $ I0, near weak inversion, own well
+XPz_shift mirror_gate mirror_gate mirror_input mirror_input sg13_hv_pmos w=16u l=1u $ I0, weak inversion, own well; wide for the input's VSD
 XQz_shift_cascode mirror_gate mirror_gate z_cascode_gate VSS npn13G2 Nx=1 selft=0 $ I0
 XNz_shift_sink z_cascode_gate sink_gate VSS VSS sg13_hv_nmos w=8u l=4u $ 1 unit
 XPz_output z_cascode mirror_gate VDD VDD sg13_hv_pmos w=3u l=2u $ same as the input

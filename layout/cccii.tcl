@@ -16,7 +16,7 @@ set devices {
     Poff_i0                 {p 1 1/0.5   IIN ENH VDD}
     Poff_mirror             {p 1 1/0.5   mirror_gate ENH VDD}
     Poff_z_cascode_gate     {p 1 1/0.5   z_cascode_gate ENH VDD}
-    Pz_shift                {w 1 8/1     mirror_gate mirror_gate mirror_input mirror_input}
+    Pz_shift                {w 1 16/1    mirror_gate mirror_gate mirror_input mirror_input}
     Pz_cascode              {w 1 4/0.5   Z z_cascode_gate z_cascode z_cascode}
     Qpullup_a               {q 1 -       pullup_collector level X}
     Qpullup_b               {q 1 -       pullup_collector level X}

@@ -12,3 +12,5 @@ node at 0 V. The .ac benches take the node voltages 30 us after that power-up, a
 temperature, as ``.nodeset`` values: first the analog nets alone, then all but the logic, then every
 net, since no one choice converged at every corner and mismatch sample. Most operating points then
 converge in a few seconds. A run whose operating point still needs the transient fallback fails.
+
+The order and the start state changed later; the document "Operating points at ss and 95 C" in this folder describes how they are found now.

@@ -11,3 +11,14 @@ Fix: a power-up that stops with a timestep too small is run again with VDD rampi
 VDDD still ramps over 5 us, so that the part enables while VDD is rising, and it settles for 20 us
 (``argontone.spice``). At ff, -40 C and 2.3 V that took 138 s on the same loaded machine. The
 first log is kept beside the second.
+
+Cause, found later: many nets of the part hold a few fF at under a volt, less charge than ngspice's
+default ``chgtol`` of 10 fC, so the truncation error of their charge was not checked and the step
+grew past what Newton's method could follow at the enable edges. The same stop hit the vce bench
+just after EN fell at fast_hot and -40 C, and 5.6 us after VDDD returned at slow_cold.
+
+Fix at the cause: ``chgtol=1e-16`` (0.1 fC) in the power-up, vce and startup decks. Every power-up
+that had stopped then ran through with a 10 ns step limit in about 30 s, the vce events at both
+corners finished, and the startup bench dropped ``trtol=1``: its EN-rise transient at tt took 24 s
+in place of 12.7 minutes (runs in a scratch folder, one deck at a time, on the same machine). The
+20 us ramp stays as the fallback.

@@ -27,7 +27,7 @@ def f0_against_code(spec):
     axes.axhline(trim.TARGET_HZ / 1e6, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("TRIM code")
     axes.set_ylabel("f0 (MHz)")
-    axes.set_title("f0 against code, extracted core, at each corner")
+    axes.set_title("f0 against code at each corner, schematic")
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -35,12 +35,12 @@ def f0_against_code(spec):
 
 
 def response(spec):
-    frequency, value = measure.read_response(spec / "trim" / "tt_vdd_2.5" / "trim_code32_27.txt")
+    frequency, value = measure.read_response(spec / "trim" / "tt_vdd_2.5" / "trim_code32.txt")
     figure, axes = plt.subplots(figsize=(6, 3.6))
     axes.semilogx(frequency, 20 * np.log10(np.abs(value)))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|OUT/IN| (dB)")
-    axes.set_title("IN to OUT at code 32, tt, 2.5 V, 27 C, extracted core")
+    axes.set_title("IN to OUT at code 32, tt, 2.5 V, 27 C, schematic")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(HERE / "response_tt.png", dpi=110)

@@ -49,37 +49,39 @@ I0 = ILSB (36 + code) spans 0.53 to 1.46 times its code-32 value.
 
 ## Results
 
-The figures below come from the CI run of commit 742f00f (`.ci/run` on a clean clone with an empty
-HOME), one whole `signoff run signoff/argon_tone.toml` over tt (2.5 V, 27 C), slow_cold (ss, 2.3 V,
--40 C, wcs passives and HBTs) and fast_hot (ff, 2.7 V, 95 C, bcs). Every block, `cccii` included,
-is simulated from its schematic; the drawn core is judged on its extracted netlist in the Layout
-section below. That run took 67 minutes on 8 cores, over the 30 minutes that CI aims at, and ended
-in SIGNOFF FAIL: the failures below were added to `signoff/pending` after it, and CI has not run
-since.
+The figures below come from one whole `signoff run signoff/argon_tone.toml` of the circuits and
+benches of this commit, on this machine before its CI run: tt (2.5 V, 27 C), slow_cold (ss, 2.3 V,
+-40 C, wcs passives and HBTs) and fast_hot (ff, 2.7 V, 95 C, bcs), with every mismatch sample. It
+took 19.8 minutes on 8 cores and ended in SIGNOFF OPEN: everything that failed is in
+`signoff/pending`. The out_of_reach records of row vref_impedance were added after it. Every block,
+`cccii` included, is simulated from its schematic; the drawn core is judged on its extracted netlist
+in the Layout section below.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| main_tt, main: gain of the whole-circuit tone at code 32 | 0.50 to 0.75 | 0.634 to 0.654 | met |
-| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.30% to +0.20% | met |
-| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.56% to 2.67% (slow_cold) | met |
-| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.547 to 0.722 | met |
-| f0_trimmed_mismatch, f0_drift_mismatch: 10 samples at tt | ±2%, 3% | -0.09% to +0.52%, 1.62% to 2.18% | met |
-| f0_trimmed_mismatch_slow_cold, _fast_hot: 8 samples each | ±2% | -0.84% to -0.39%, -0.45% to +1.11% | met |
-| z_mirror_vsd: Z-mirror input, trimmed part, -40 to 95 C | 0.30 V | 0.2989 to 0.653 V | missed by 1 mV at fast_hot, 2.7 V, -40 C |
-| trim_low, trim_high, trim_monotonic, trim_step | | measured at one corner only | open: sweep time-outs |
+| main_tt, main: gain of the whole-circuit tone at code 32 | 0.50 to 0.75 | 0.635 to 0.655 | met |
+| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.67% to +0.35% | met |
+| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.57% to 2.71% (slow_cold, 2.3 V) | met |
+| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.547 to 0.720 | met |
+| f0_trimmed_mismatch, f0_drift_mismatch: 10 samples at tt | ±2%, 3% | -0.25% to +0.46%, 1.62% to 2.18% | met |
+| f0_trimmed_mismatch_slow_cold, _fast_hot: 8 samples each | ±2% | -0.87% to -0.31%, -0.30% to +1.09% | met |
+| z_mirror_vsd: Z-mirror input, trimmed part, -40 to 95 C | 0.30 V | 0.334 to 0.720 V | met |
+| trim_low, trim_high: f0 at codes 0 and 63 over code 32 | 0.78, 1.18 | 0.7295 to 0.7305, 1.1998 to 1.2015 | met |
+| trim_monotonic, trim_step: steps between adjacent codes | 0%, 1.5% | 0.487% to 1.369% | met |
 | dac_dnl: 30 mismatch samples at tt | 0.5 LSB | 0.287 LSB | met |
 | startup, i0_vddd_off | 1%, 10 nA | 0.019%, 0.00018 nA | met |
 | supply_current: codes 32 and 63, tt | 100 uA | 88.4 and 98.4 uA | met |
-| npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | measured at tt only | open: vce bench stopped at slow_cold and fast_hot |
+| npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.429, 1.428 (fast_hot), 0.455 V (slow_cold) | met |
 | stability: overshoot of each loop after a step | 20% | 16.8% (fast_hot) | met |
 | loop_phase_margin | 50 deg | 56.7 to 89.9 deg | met |
-| vref_level, vref_impedance | 1.05 to 1.10 V, 100 Ohm | 1.077 to 1.080 V, 108.8 Ohm (slow_cold) | impedance missed |
-| conveyor_rx | 0.95 to 1.10 | 1.033 to 1.053 | met |
+| vref_level, vref_impedance | 1.05 to 1.10 V, 100 Ohm | 1.077 to 1.080 V, 108.8 Ohm (slow_cold) | impedance missed after three attempts |
+| conveyor_rx | 0.95 to 1.10 | 1.030 to 1.050 | met |
 | buffer_pole, buffer_gain, buffer_current | 17 MHz, 0.9, 8 uA | 18.7 MHz, 0.959, 10.4 uA (slow_cold) | met |
-| thd, f0_drift_stretch (stretch) | 1%, 1.5% | open, see `signoff/pending` | unmet |
+| thd, f0_drift_stretch (stretch) | 1%, 1.5% | 4.1% to 4.8%, 2.71% | unmet |
 
-The open items, each with its reason, are listed in `signoff/pending`, which CI prints. The plots
-in `doc/plots/` other than the layout are from the first landing's run and have not been redrawn.
+The open items, each with its reason, are listed in `signoff/pending`, which CI prints. The three
+attempts on vref_impedance are in `doc/attempts/`. The plots in `doc/plots/` were drawn by `make
+plots` from the same run.
 
 ## Layout
 
@@ -93,12 +95,12 @@ mirror is interdigitated and the NMOS sinks form a 3 x 3 common-centroid array.
 
 | Figure | Value |
 |---|---|
-| Size | 92.3 x 120.8 um |
-| Area | 11172 um2 |
+| Size | 92.3 x 128.8 um |
+| Area | 11910 um2 |
 | DRC, the kit's KLayout deck | no violation |
 | LVS | 38 devices and 8 ports match |
-| Extracted wiring | 950.7 fF, capacitance only |
-| conveyor_rx, extracted, tt / slow_cold / fast_hot | 1.044 / 1.033 / 1.054 (0.95 to 1.10) |
+| Extracted wiring | 973.3 fF, capacitance only |
+| conveyor_rx, extracted, tt / slow_cold / fast_hot | 1.041 / 1.030 / 1.051 (0.95 to 1.10) |
 
 These come from `signoff run signoff/cccii.toml` (SIGNOFF PASS), which also plants the layout fault
 `tests/faults/cccii_mirror_output.patch` and sees LVS catch it. The whole circuit's rows in
@@ -115,6 +117,7 @@ with a `tool:` reason, and `signoff/cccii.toml` stands in for it.
 | Headroom of the conveyor: node voltages and every NPN's VCE at slow_cold and fast_hot | `doc/headroom.rst` |
 | Crossings: each block at four corners beyond the specification's | `doc/crossings.rst` |
 | Distortion at f0: the analysis of the stretch THD row | `doc/thd.rst` |
+| VREF impedance: the three attempts on row vref_impedance | `doc/attempts/` |
 | Design failures, each with its cause and fix | `doc/failures/` |
 
 ## Using it
@@ -143,21 +146,24 @@ The whole circuit has no operating point that ngspice finds reliably from zero (
 the VDDD detector and the self-biased references all have more than one state), so every
 whole-circuit run starts from a power-up: both supplies ramp from 0 V with every node at 0 V.
 The .ac benches then solve their operating point from the node voltages 30 us after that power-up,
-at the same supply and temperature, given as nodesets: first the analog nets alone, then all but the
-logic, then every net, each with KLU and then with ngspice's default solver, until one converges.
-A run whose operating point falls back to ngspice's transient op fails. A power-up that stops with a
-timestep too small (-40 C, 2.3 V, when VDDD_OK trips at full VDD) is run once more with VDD ramping
-over 20 us, so that the part enables while VDD is still rising.
+given as nodesets: every net, then the analog nets alone, then all but the logic, first by Newton's
+method alone and then with ngspice's gmin and source stepping (KLU, then the default solver), until
+one converges. A state moves to another trim code by taking each bit's nets from a bit that was set
+alike, so the sweep and the trimmed part start from one power-up at code 32; the trimmed part at
+-40 and 95 C starts from the state at 27 C, and powers up there only where that finds no operating
+point. A run whose operating point falls back to ngspice's transient op fails. The transients from
+power-up use `chgtol=1e-16`, because many nets hold less charge than the default tolerance; a
+power-up that still stops with a timestep too small is run once more with VDD ramping over 20 us.
 
 | Bench | Kind | Figures | Rows |
 |---|---|---|---|
 | `tone` | deck `bench/tone.sp`, transient with `argontone.post tone` | gain | main_tt, main |
 | `trim` | command `argontone.trim_bench` | f0_error_pct, gain, drift_pct, z_input_vsd | f0_trimmed, f0_drift, f0_drift_stretch, gain_f0, z_mirror_vsd and the mismatch rows |
-| `sweep` | command `argontone.sweep_bench`, .ac at all 64 codes | ratio_code0, ratio_code63, step_min_pct, step_max_pct | trim_low, trim_high, trim_monotonic, trim_step |
+| `sweep` | command `argontone.sweep_bench`, .ac at each of the 64 codes from one power-up | ratio_code0, ratio_code63, step_min_pct, step_max_pct | trim_low, trim_high, trim_monotonic, trim_step |
 | `dac` | deck `bench/dac.sp`, the DAC alone, 64 operating points | dnl_max_lsb, inl_max_lsb, i0_code32_ua | dac_dnl |
-| `startup` | deck `bench/startup.sp`, four transients | i0_error_pct, i0_off_na | startup, i0_vddd_off |
+| `startup` | deck `bench/startup.sp`, four transients from 0 V | i0_error_pct, i0_off_na | startup, i0_vddd_off |
 | `idle` | deck `bench/idle.sp`, transients at codes 32 and 63 | idd_ua | supply_current |
-| `vce` | command `argontone.vce_bench`, six transients | vce_max and one figure for each event | npn_vce, npn_vce_enable_rise, npn_vce_power_down |
+| `vce` | command `argontone.vce_bench`, two transients through three events each, at the corner's temperature and at -40 C | vce_max and one figure for each event | npn_vce, npn_vce_enable_rise, npn_vce_power_down |
 | `step` | command `argontone.step_bench`, Tian's probe in each loop, then a step at each loop's own speed | phase_margin_deg, unity_gain_mhz, overshoot_pct | loop_phase_margin, stability |
 | `thd` | command `argontone.thd_bench` | thd_pct | thd |
 | `response` | command `argontone.response_bench`, .ac at code 32 | f0_mhz, gain_f0, bandwidth_mhz, q | none |
