@@ -131,6 +131,19 @@ def state_at_code(state, from_code, to_code):
 CHARGE_TOLERANCE = ".option chgtol=1e-16"
 
 
+def run_again_if_stopped(name, deck, second_deck, outputs, how):
+    """Run a transient deck; if ngspice stops with a timestep too small, run the second deck once, keeping the first log."""
+    try:
+        return run(name, deck, outputs)
+    except SimulationError:
+        log = Path(environment("SIGNOFF_DIR")) / f"{name}.log"
+        if "Timestep too small" not in log.read_text():
+            raise
+        log.rename(log.with_name(f"{name}_first.log"))
+        print(f"{name}: timestep too small, run again {how}", file=sys.stderr)
+        return run(name, second_deck, outputs)
+
+
 def power_up_state(name, code, source, temp=None, vdd=None):
     """Node voltages at the end of a power-up: 25 us after a 5 us ramp, or 20 us after a 20 us one.
 
@@ -157,14 +170,8 @@ def power_up_state(name, code, source, temp=None, vdd=None):
     # enables at once at full VDD, and there ngspice stopped with a timestep too small (ff and ss,
     # 2.3 V). A power-up that stops so is run again with VDD ramping over 20 us, so that the part
     # enables while VDD is still rising; it then settles for 20 us as well.
-    try:
-        path = run(f"{name}_power_up", deck(RAMP_SUPPLY, 30e-6), [f"{name}_settled.txt"])[0]
-    except SimulationError:
-        log = Path(environment("SIGNOFF_DIR")) / f"{name}_power_up.log"
-        if "Timestep too small" not in log.read_text():
-            raise
-        log.rename(log.with_name(f"{name}_power_up_first.log"))
-        path = run(f"{name}_power_up", deck(RAMP_SUPPLY_SLOW, 40e-6), [f"{name}_settled.txt"])[0]
+    path = run_again_if_stopped(f"{name}_power_up", deck(RAMP_SUPPLY, 30e-6), deck(RAMP_SUPPLY_SLOW, 40e-6),
+                                [f"{name}_settled.txt"], "with a 20 us VDD ramp")[0]
     with path.open() as table:
         names = table.readline().split()
         last = None

@@ -92,15 +92,9 @@ def run_lines(devices, output):
 def simulate(case, run, temp, devices):
     logic, enable, _events = RUNS[run]
     name, lines = f"vce_{case}", run_lines(devices, f"vce_{case}.txt")
-    try:
-        return spice.run(name, deck(logic, enable, lines, temp), [f"{name}.txt"])[0]
-    except spice.SimulationError:
-        log = Path(spice.environment("SIGNOFF_DIR")) / f"{name}.log"
-        if "Timestep too small" not in log.read_text():
-            raise
-        log.rename(log.with_name(f"{name}_first.log"))
-        print(f"{name}: timestep too small, run again with trtol=3", file=sys.stderr)
-        return spice.run(name, deck(logic, enable, lines, temp, RETRY_OPTIONS), [f"{name}.txt"])[0]
+    return spice.run_again_if_stopped(name, deck(logic, enable, lines, temp),
+                                      deck(logic, enable, lines, temp, RETRY_OPTIONS), [f"{name}.txt"],
+                                      "with trtol=3")[0]
 
 
 def main():

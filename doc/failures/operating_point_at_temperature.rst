@@ -23,4 +23,5 @@ Fix (``argontone.spice``, ``argontone.trim_bench``, ``argontone.sweep_bench``):
 - The sweep runs each code alone from the moved state.
 
 At ss and 95 C the operating point still needs a power-up there and several attempts: one trim run
-at slow_cold took 15 minutes. Why the first iteration gives NaN there is not known.
+at slow_cold, 2.7 V took 15 minutes (``signoff sim signoff/argon_tone.toml trim --corner slow_cold
+--samples 0``, in a scratch folder). Why the first iteration gives NaN there is not known.
