@@ -131,6 +131,12 @@ def state_at_code(state, from_code, to_code):
 CHARGE_TOLERANCE = ".option chgtol=1e-16"
 
 
+# Self-heating off in every npn13G2, as in the schematic (the note "npn13G2 thermal node gave NaN in
+# the operating point"). The extracted core writes each npn13G2 with nx alone, so the kit's default
+# selft=1 would hold there: each deck sets that default to 0 and parses again before its first analysis.
+SELF_HEATING_OFF = ("alterparam npn13G2 selft=0", "reset")
+
+
 def run_again_if_stopped(name, deck, second_deck, outputs, how):
     """Run a transient deck; if ngspice stops with a timestep too small, run the second deck once, keeping the first log."""
     try:
@@ -157,6 +163,7 @@ def power_up_state(name, code, source, temp=None, vdd=None):
             circuit(code, source, supply, RAMP_LOGIC),
             CHARGE_TOLERANCE,
             ".control",
+            *SELF_HEATING_OFF,
             "set wr_vecnames",
             "set wr_singlescale",
             f"tran 5n {stop} {stop - 0.1e-6:.6g} 10n uic",

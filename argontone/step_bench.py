@@ -164,6 +164,7 @@ def deck(cells, fixture, nodeset, analyses):
         *probes(),
         nodeset,
         ".control",
+        *spice.SELF_HEATING_OFF,
         *analyses,
         ".endc",
         ".end",

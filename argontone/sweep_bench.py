@@ -20,6 +20,7 @@ def deck(code, nodeset):
         spice.circuit(code, SOURCE),
         nodeset,
         ".control",
+        *spice.SELF_HEATING_OFF,
         SWEEP,
         "let h = v(out)/v(in)",
         f"wrdata sweep_{code}.txt h",

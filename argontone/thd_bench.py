@@ -21,6 +21,7 @@ def main():
         spice.circuit(code, SOURCE, spice.RAMP_SUPPLY, spice.RAMP_LOGIC),
         spice.CHARGE_TOLERANCE,
         ".control",
+        *spice.SELF_HEATING_OFF,
         "set wr_singlescale",
         "save v(out)",
         "tran 1n 40u 30u 2n uic",

@@ -38,6 +38,7 @@ def ac_deck(name, code, vdd, temperature, nodeset):
         spice.circuit(code, SOURCE),
         nodeset,
         ".control",
+        *spice.SELF_HEATING_OFF,
         "op",
         f"let z_input_vsd = v(vdd) - v({MIRROR_INPUT})",
         "print z_input_vsd",

@@ -1,5 +1,7 @@
 * cccii bench: node resistance, current transfer, offset, supply and NPN VCE
-.option method=gear reltol=1e-4
+* chgtol of 0.1 fC, as in the whole circuit's transients: with the default the enable transient
+* stopped with a timestep too small at ss, 95 C, 2.3 V.
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * conveyor with X and Z tied on C2, as in the filter
 Vsupply vdd 0 {vdd}

@@ -13,8 +13,12 @@ VSOURCE source 0 dc 0
 .param code=32
 .include bench/fixture.inc
 
-* Values 40 us after power-up. The 8x PTAT devices share nodes and so does the pull-up pair, so one of each is listed.
 .control
+* Self-heating off in every npn13G2, as in the schematic; the extracted core's carry the kit's default
+alterparam npn13G2 selft=0
+reset
+
+* Values 40 us after power-up. The 8x PTAT devices share nodes and so does the pull-up pair, so one of each is listed.
 tran 5n 40u 39.9u 5n uic
 let last = length(time) - 1
 let v_vdd = v(vdd)[last]

@@ -13,8 +13,12 @@ VSOURCE source 0 dc 0
 .param code=32
 .include bench/fixture.inc
 
-* Codes 32 and 63, averaged over 30 to 40 us
 .control
+* Self-heating off in every npn13G2, as in the schematic; the extracted core's carry the kit's default
+alterparam npn13G2 selft=0
+reset
+
+* Codes 32 and 63, averaged over 30 to 40 us
 save i(vsupply) i(vlogic)
 tran 5n 40u 0 5n uic
 meas tran idd avg i(vsupply) from=30u to=40u

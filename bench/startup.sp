@@ -27,6 +27,9 @@ VSOURCE source 0 dc 0
 * I0 is read as the collector current of the conveyor's level diode, a copy of I0.
 * Saves are given again after each reset, which clears them.
 .control
+* Self-heating off in every npn13G2, as in the schematic; the extracted core's carry the kit's default
+alterparam npn13G2 selft=0
+reset
 let i0_scale = 1e9
 
 * Supply ramp

@@ -15,8 +15,12 @@ VSOURCE source 0 dc 0 sin(0 25m 1.154meg)
 .param code=32
 .include bench/fixture.inc
 
-* Run
 .control
+* Self-heating off in every npn13G2, as in the schematic; the extracted core's carry the kit's default
+alterparam npn13G2 selft=0
+reset
+
+* Run
 set wr_singlescale
 save v(in) v(out)
 tran 2n 40u 30u 5n uic

@@ -5,9 +5,9 @@ Each block's shortest bench was run once at four corners beyond the specificatio
 ``crossings/argon_tone.toml``, which includes the project's configuration and adds them. CI does not
 run it. The figures below are from ``make crossings``, which runs ``signoff sim
 crossings/argon_tone.toml BENCH --corner CORNER --samples 0`` for the benches references, dac,
-cccii, buffer and levels, every block from its schematic. The references and cccii benches were
-run again after the VREF follower's feedforward capacitor became 10 fF; the table holds those
-second runs.
+cccii, buffer and levels. ``cccii`` is extracted from its layout as drawn now, with the kit's
+self-heating on as the extraction writes it, and its bench sets a chgtol of 0.1 fC; every other block
+is simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -75,25 +75,25 @@ Results
      - 0.529, 1.456
      - 0.529, 1.456
    * - conveyor_rx (0.95 to 1.10)
-     - not measured
-     - 1.025
-     - 1.069
-     - 1.025
+     - 1.066
+     - 1.023
+     - 1.067
+     - 1.023
    * - Z-mirror input VSD at I0 = 2.1 uA, V
-     - not measured
-     - 0.382
-     - 0.502
-     - 0.396
+     - 0.575
+     - 0.414
+     - 0.552
+     - 0.430
    * - Least NPN VCE in the conveyor, V
-     - not measured
-     - 0.182
-     - 0.394
-     - 0.264
+     - 0.276
+     - 0.181
+     - 0.393
+     - 0.263
    * - alpha at 100 kHz
-     - not measured
+     - 0.991
      - 0.999
-     - 0.993
-     - 0.996
+     - 0.994
+     - 0.997
    * - Buffer pole, MHz (buffer_pole, 17)
      - **12.6**
      - 29.0
@@ -120,12 +120,10 @@ Results
      - 1.0e-7
      - 3.6e-12
 
-At ss_hot the cccii bench's enable transient stopped with a timestep too small at 2.2 us, so
-its figures there are missing; a first run at ss_hot, with the core extracted from its layout and
-without the NPN dummies, gave conveyor_rx 1.069, a Z-mirror input VSD of 0.515 V and a least VCE of
-0.337 V. Every other block works at every crossing. Two rows are missed, both where the corner is hot and the
-resistors are wcs, so that the currents biased over rppd are lowest while the devices' gm per
-current is lowest too:
+At ss_hot the cccii bench's enable transient first stopped with a timestep too small at 2.2 us; with
+the chgtol of 0.1 fC that the whole circuit's transients use, it runs there too. Every block works at
+every crossing. Two rows are missed, both where the corner is hot and the resistors are wcs, so that
+the currents biased over rppd are lowest while the devices' gm per current is lowest too:
 
 - buffer_pole: 12.6 MHz at ss_hot and 15.6 MHz at ff_wcs against 17 MHz. The follower runs in weak
   inversion, so its gm is its current over n VT and falls with heat; the pole would need about 35%
@@ -134,4 +132,4 @@ current is lowest too:
   the same way.
 
 Both need more supply current, and supply_current has about 1.6 uA of room at tt, so neither is
-mended in this issue. Both misses and the missing ss_hot figures are listed in ``signoff/pending``.
+mended. Both misses are listed in ``signoff/pending``.

@@ -84,7 +84,8 @@ A second reading of the plan found three more cases. Each was checked against th
      - medium
      - The I0 mirror is part of ``cccii``. The ``dac`` sinks one I0 from the conveyor's IIN
        input, and the block table states that interface.
-     - block interface; the drawn core is still open (``cccii_layout``)
+     - block interface; the drawn core holds the mirror (``signoff/cccii.toml``, and every row of
+       ``signoff/argon_tone.toml`` on the extracted core)
 
 Review of the first landing
 ---------------------------
@@ -106,8 +107,8 @@ repaired in this issue; the figures of the fixes come from the runs named in the
        gate; the Z copy rose to 1.100 times its input and f0 fell 2.69% from its 27 C value.
      - high
      - The level shift is a wide PMOS diode in its own well, so the input keeps the difference of
-       two overdrives (``cccii``); at 16u it keeps 0.33 V at fast_hot and -40 C, where 8u kept
-       0.299 V.
+       two overdrives (``cccii``); at 16u it keeps 0.316 V at fast_hot and -40 C on the extracted
+       core (0.334 V on the schematic), where 8u kept 0.299 V.
      - row z_mirror_vsd (bench ``trim``, -40, 27 and 95 C at every corner and supply), f0_drift
    * - L2
      - At slow_cold the part trimmed to code 61 and, with mismatch, ran out of codes; one of 8
@@ -137,7 +138,7 @@ repaired in this issue; the figures of the fixes come from the runs named in the
      - The start-up transients step at up to 100 ns with a charge tolerance of 0.1 fC in place
        of ``trtol=1``; the trim and sweep benches power up once and move that state to each code;
        the vce events run in two transients; the step bench runs each loop at its own speed.
-     - the time of ``.ci/run``, in the README
+     - the time of the whole run, in the README's Results
    * - L6
      - THD at f0 is 4.2 to 4.9% against the stretch 1%; it is the class-A X port's exponential law.
      - stretch

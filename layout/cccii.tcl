@@ -48,7 +48,10 @@ set devices {
 # Floorplan, one row a line from VDD down: the kind of its ties, then units west to east.
 # ~NAME is a dummy of NAME's unit, @X puts the next unit's centre at X um, | leaves a gap.
 # I0 mirror: common centroid about the diode. Z mirror: interdigitated. Loop NPNs: pull-up a, lower,
-# input, upper, pull-up b, one orientation. NMOS sinks: a 3 x 3 common-centroid array (reference in
+# input, upper, pull-up b, one orientation, between the cascode NPN and the Z-mirror shift NPN, which
+# stand at the row's ends in place of dummies. An npn13G2 with no current stops ngspice's Newton
+# iterations at 27 and 95 C (note "No operating point of the whole circuit with the extracted
+# core"), so the row has none. NMOS sinks: a 3 x 3 common-centroid array (reference in
 # the middle), each under its row of cascodes, same columns. The PMOS in wells of their own keep
 # NW.b1's 1.8 um from the shared well, so they sit among the NMOS.
 lassign {10 15.6 21.2} col0 col1 col2
@@ -56,7 +59,7 @@ set rows [subst {
     {p Poff_i0 Poff_mirror Poff_z_cascode_gate | ~Pi0_cascode_base Pi0_level Pi0_sink Pi0_diode Pi0_cascode_base
        Pi0_diode Pi0_sink Pi0_level ~Pi0_cascode_base}
     {p | ~Pz_input Pz_input Pz_output Pz_output Pz_input ~Pz_input | Pcascode_follower Pz_switch}
-    {q ~Qlower Qpullup_a Qlower Qinput Qupper Qpullup_b ~Qlower Qcascode Qz_shift_cascode ~Qlower}
+    {q Qcascode Qpullup_a Qlower Qinput Qupper Qpullup_b Qz_shift_cascode}
     {n Noff_level Noff_sink_gate @$col0 ~Nref_cascode @$col1 Nz_cascode @$col2 Nx_cascode | Pz_shift | Pz_cascode}
     {n Noff_x Noff_z @$col0 Nbottom @$col1 Nz @$col2 Nx | Ninput_cascode Ncascode_floor}
     {n Noff_sink_cascode Noff_input @$col0 Nz_cascode @$col1 Nref_cascode @$col2 ~Nref_cascode}

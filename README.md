@@ -52,32 +52,32 @@ I0 = ILSB (36 + code) spans 0.53 to 1.46 times its code-32 value.
 The figures below come from one whole `signoff run signoff/argon_tone.toml` of the circuits and
 benches of this commit, on this machine before its CI run: tt (2.5 V, 27 C), slow_cold (ss, 2.3 V,
 -40 C, wcs passives and HBTs) and fast_hot (ff, 2.7 V, 95 C, bcs), with every mismatch sample. It
-took 19.8 minutes on 8 cores and ended in SIGNOFF OPEN: everything that failed is in
-`signoff/pending`. The out_of_reach records of row vref_impedance were added after it. Every block,
-`cccii` included, is simulated from its schematic; the drawn core is judged on its extracted netlist
-in the Layout section below.
+took 18 minutes on 8 cores and ended in SIGNOFF OPEN: everything that failed is in
+`signoff/pending`. `cccii` is extracted from its layout in every bench; the other blocks have no
+layout and are simulated from their schematics, so signoff labels the whole-circuit rows "on the
+schematic".
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| main_tt, main: gain of the whole-circuit tone at code 32 | 0.50 to 0.75 | 0.635 to 0.655 | met |
-| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.67% to +0.35% | met |
-| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.57% to 2.71% (slow_cold, 2.3 V) | met |
-| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.547 to 0.720 | met |
-| f0_trimmed_mismatch, f0_drift_mismatch: 10 samples at tt | ±2%, 3% | -0.25% to +0.46%, 1.62% to 2.18% | met |
-| f0_trimmed_mismatch_slow_cold, _fast_hot: 8 samples each | ±2% | -0.87% to -0.31%, -0.30% to +1.09% | met |
-| z_mirror_vsd: Z-mirror input, trimmed part, -40 to 95 C | 0.30 V | 0.334 to 0.720 V | met |
-| trim_low, trim_high: f0 at codes 0 and 63 over code 32 | 0.78, 1.18 | 0.7295 to 0.7305, 1.1998 to 1.2015 | met |
-| trim_monotonic, trim_step: steps between adjacent codes | 0%, 1.5% | 0.487% to 1.369% | met |
+| main_tt, main: gain of the whole-circuit tone at code 32 | 0.50 to 0.75 | 0.642 to 0.662 | met |
+| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.74% to -0.03% | met |
+| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.58% to 2.31% (slow_cold, 2.3 V) | met |
+| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.539 to 0.720 | met |
+| f0_trimmed_mismatch, f0_drift_mismatch: 10 samples at tt | ±2%, 3% | -0.26% to +0.14%, 1.59% to 2.60% | met |
+| f0_trimmed_mismatch_slow_cold, _fast_hot: 8 samples each | ±2% | -0.40% to +0.08%, -0.88% to +0.11% | met |
+| z_mirror_vsd: Z-mirror input, trimmed part, -40 to 95 C | 0.30 V | 0.316 to 0.697 V | met |
+| trim_low, trim_high: f0 at codes 0 and 63 over code 32 | 0.78, 1.18 | 0.7256, 1.2064 to 1.2071 | met |
+| trim_monotonic, trim_step: steps between adjacent codes | 0%, 1.5% | 0.505% to 1.396% | met |
 | dac_dnl: 30 mismatch samples at tt | 0.5 LSB | 0.287 LSB | met |
-| startup, i0_vddd_off | 1%, 10 nA | 0.019%, 0.00018 nA | met |
+| startup, i0_vddd_off | 1%, 10 nA | 0.019%, 0.0001 nA | met |
 | supply_current: codes 32 and 63, tt | 100 uA | 88.4 and 98.4 uA | met |
-| npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.429, 1.428 (fast_hot), 0.455 V (slow_cold) | met |
+| npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.458, 1.453 (fast_hot), 0.268 V (fast_hot) | met |
 | stability: overshoot of each loop after a step | 20% | 16.8% (fast_hot) | met |
 | loop_phase_margin | 50 deg | 56.7 to 89.9 deg | met |
 | vref_level, vref_impedance | 1.05 to 1.10 V, 100 Ohm | 1.077 to 1.080 V, 108.8 Ohm (slow_cold) | impedance missed after three attempts |
-| conveyor_rx | 0.95 to 1.10 | 1.030 to 1.050 | met |
+| conveyor_rx | 0.95 to 1.10 | 1.030 to 1.051 | met |
 | buffer_pole, buffer_gain, buffer_current | 17 MHz, 0.9, 8 uA | 18.7 MHz, 0.959, 10.4 uA (slow_cold) | met |
-| thd, f0_drift_stretch (stretch) | 1%, 1.5% | 4.1% to 4.8%, 2.71% | unmet |
+| thd, f0_drift_stretch (stretch) | 1%, 1.5% | 4.9% to 5.5%, 2.31% | unmet |
 
 The open items, each with its reason, are listed in `signoff/pending`, which CI prints. The three
 attempts on vref_impedance are in `doc/attempts/`. The plots in `doc/plots/` were drawn by `make
@@ -88,8 +88,10 @@ plots` from the same run.
 `cccii`, the conveyor with its I0 mirror and power-down switches, is drawn by `layout/cccii.tcl`, a
 Magic script that places the kit's devices (the npn13G2 is the kit's fixed cell) and wires them on
 Metal2 to Metal4. `make layout` writes `build/layout/cccii.gds`. The loop NPNs sit in one row in
-one orientation with dummies at both ends, the I0 mirror is common-centroid about its diode, the Z
-mirror is interdigitated and the NMOS sinks form a 3 x 3 common-centroid array.
+one orientation between the cascode NPN and the Z-mirror shift NPN, which stand at the row's ends in
+place of dummies (an npn13G2 with no current keeps ngspice from the whole circuit's operating point;
+see `doc/failures/`). The I0 mirror is common-centroid about its diode with dummies at its ends, the
+Z mirror is interdigitated and the NMOS sinks form a 3 x 3 common-centroid array.
 
 ![cccii layout](doc/plots/cccii_layout.png)
 
@@ -99,15 +101,33 @@ mirror is interdigitated and the NMOS sinks form a 3 x 3 common-centroid array.
 | Area | 11910 um2 |
 | DRC, the kit's KLayout deck | no violation |
 | LVS | 38 devices and 8 ports match |
-| Extracted wiring | 973.3 fF, capacitance only |
+| Extracted wiring | 998.0 fF, capacitance only |
 | conveyor_rx, extracted, tt / slow_cold / fast_hot | 1.041 / 1.030 / 1.051 (0.95 to 1.10) |
 
-These come from `signoff run signoff/cccii.toml` (SIGNOFF PASS), which also plants the layout fault
-`tests/faults/cccii_mirror_output.patch` and sees LVS catch it. The whole circuit's rows in
-`signoff/argon_tone.toml` simulate `cccii` from its schematic. With the extracted core in every
-bench, a whole run failed to find operating points and timed out: the extracted npn13G2 carry the
-kit's self-heating, where the schematic sets `selft=0`. That item stays open in `signoff/pending`
-with a `tool:` reason, and `signoff/cccii.toml` stands in for it.
+These come from `signoff run signoff/cccii.toml` (SIGNOFF PASS) on the layout of this commit, which
+also plants the layout fault `tests/faults/cccii_mirror_output.patch` and sees LVS catch it. Its
+bench keeps the kit's self-heating on the extracted npn13G2. Every row of `signoff/argon_tone.toml`
+simulates `cccii` extracted from the same layout. The extraction writes each npn13G2 with `nx`
+alone, so each deck of the whole circuit sets the kit's default to `selft=0`, as the schematic has
+it (below 0.1 K of self-heating at these currents).
+
+### Extracted against schematic
+
+The wiring capacitance of the drawn core moves the filter. At code 32, tt, 2.5 V and 27 C, from the
+code-32 deck of `signoff sim signoff/argon_tone.toml thd --corner tt --samples 0`, run with and
+without `--schematic`, and from a copy of the extracted deck with the core's wiring capacitors left
+out:
+
+| Core | f0 | Q | Gain at f0 | Trimmed code |
+|---|---|---|---|---|
+| schematic | 1.2119 MHz | 0.465 | 0.664 | 26 |
+| extracted | 1.2479 MHz | 0.438 | 0.673 | 22 |
+| extracted, no wiring capacitance | 1.2122 MHz | 0.466 | 0.664 | not run |
+
+Leaving out one net's wiring capacitance at a time, the level node (87 fF, the pull-ups' bases) takes
+f0 back to 1.2067 MHz and the Z cascode gate (70 fF) to 1.2191 MHz. The lag they add in the
+translinear loop acts as inductance in series with Rx. The trim takes up the shift, and every row
+holds on the extracted core; THD at f0 rises from 4.39% to 5.17% at tt (bench thd).
 
 ## Documents
 
@@ -154,6 +174,8 @@ alike, so the sweep and the trimmed part start from one power-up at code 32; the
 point. A run whose operating point falls back to ngspice's transient op fails. The transients from
 power-up use `chgtol=1e-16`, because many nets hold less charge than the default tolerance; a
 power-up that still stops with a timestep too small is run once more with VDD ramping over 20 us.
+Every whole-circuit deck first sets the kit's default for the npn13G2 to `selft=0` (`alterparam`
+and `reset`), as the schematic has it: the extracted core writes its npn13G2 without that parameter.
 
 | Bench | Kind | Figures | Rows |
 |---|---|---|---|
