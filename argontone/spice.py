@@ -137,6 +137,11 @@ CHARGE_TOLERANCE = ".option chgtol=1e-16"
 SELF_HEATING_OFF = ("alterparam npn13G2 selft=0", "reset")
 
 
+def control(*commands):
+    """The deck's control section and its end, self-heating off before the first command."""
+    return "\n".join([".control", *SELF_HEATING_OFF, *commands, ".endc", ".end", ""])
+
+
 def run_again_if_stopped(name, deck, second_deck, outputs, how):
     """Run a transient deck; if ngspice stops with a timestep too small, run the second deck once, keeping the first log."""
     try:
@@ -162,15 +167,10 @@ def power_up_state(name, code, source, temp=None, vdd=None):
             header(temp=temp, vdd=vdd),
             circuit(code, source, supply, RAMP_LOGIC),
             CHARGE_TOLERANCE,
-            ".control",
-            *SELF_HEATING_OFF,
-            "set wr_vecnames",
-            "set wr_singlescale",
-            f"tran 5n {stop} {stop - 0.1e-6:.6g} 10n uic",
-            f"wrdata {name}_settled.txt all",
-            ".endc",
-            ".end",
-            "",
+            control("set wr_vecnames",
+                    "set wr_singlescale",
+                    f"tran 5n {stop} {stop - 0.1e-6:.6g} 10n uic",
+                    f"wrdata {name}_settled.txt all"),
         ])
 
     # At -40 C VDDD_OK trips about 4 us after VDDD has settled, so with the 5 us ramp the whole part

@@ -163,12 +163,7 @@ def deck(cells, fixture, nodeset, analyses):
         f".include {fixture}",
         *probes(),
         nodeset,
-        ".control",
-        *spice.SELF_HEATING_OFF,
-        *analyses,
-        ".endc",
-        ".end",
-        "",
+        spice.control(*analyses),
     ])
 
 

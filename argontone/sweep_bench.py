@@ -19,14 +19,7 @@ def deck(code, nodeset):
         spice.header(),
         spice.circuit(code, SOURCE),
         nodeset,
-        ".control",
-        *spice.SELF_HEATING_OFF,
-        SWEEP,
-        "let h = v(out)/v(in)",
-        f"wrdata sweep_{code}.txt h",
-        ".endc",
-        ".end",
-        "",
+        spice.control(SWEEP, "let h = v(out)/v(in)", f"wrdata sweep_{code}.txt h"),
     ])
 
 

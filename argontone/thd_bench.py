@@ -20,15 +20,7 @@ def main():
         spice.header(),
         spice.circuit(code, SOURCE, spice.RAMP_SUPPLY, spice.RAMP_LOGIC),
         spice.CHARGE_TOLERANCE,
-        ".control",
-        *spice.SELF_HEATING_OFF,
-        "set wr_singlescale",
-        "save v(out)",
-        "tran 1n 40u 30u 2n uic",
-        "wrdata thd.txt v(out)",
-        ".endc",
-        ".end",
-        "",
+        spice.control("set wr_singlescale", "save v(out)", "tran 1n 40u 30u 2n uic", "wrdata thd.txt v(out)"),
     ])
     path = spice.run("thd", deck, ["thd.txt"])[0]
     time, value = distortion.read_waveform(path)

@@ -37,17 +37,12 @@ def ac_deck(name, code, vdd, temperature, nodeset):
         spice.header(temp=temperature, vdd=vdd),
         spice.circuit(code, SOURCE),
         nodeset,
-        ".control",
-        *spice.SELF_HEATING_OFF,
-        "op",
-        f"let z_input_vsd = v(vdd) - v({MIRROR_INPUT})",
-        "print z_input_vsd",
-        SWEEP,
-        "let h = v(out)/v(in)",
-        f"wrdata {name}.txt h",
-        ".endc",
-        ".end",
-        "",
+        spice.control("op",
+                      f"let z_input_vsd = v(vdd) - v({MIRROR_INPUT})",
+                      "print z_input_vsd",
+                      SWEEP,
+                      "let h = v(out)/v(in)",
+                      f"wrdata {name}.txt h"),
     ])
 
 

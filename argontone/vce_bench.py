@@ -53,12 +53,7 @@ def deck(logic, enable, lines, temp=None, options=OPTIONS):
         spice.header(temp=temp),
         spice.circuit(32, SOURCE, RAMP, logic, EN_FOLLOWS.format(level=enable)),
         options,
-        ".control",
-        *spice.SELF_HEATING_OFF,
-        *lines,
-        ".endc",
-        ".end",
-        "",
+        spice.control(*lines),
     ])
 
 
