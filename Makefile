@@ -6,14 +6,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: main test unit layout layout-plot plots signoff sim cases pending crossings
 
-# Whole circuit at typical: f0, gain and supply current
-main:
-	signoff sim $(CONFIG) response --corner tt
-	signoff sim $(CONFIG) tone --corner tt
-	signoff sim $(CONFIG) idle --corner tt
+# The part as it is used, at typical: the production trim, then the tone's gain and the supply current.
+# The three benches run side by side; their logs are in build/main.
+MAIN_BENCHES := trim tone idle
+
+main: layout
+	mkdir -p build/main
+	for bench in $(MAIN_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --at vdd=2.5 -j 1 --out build/main/$$bench \
+	    > build/main/$$bench.log 2>&1 & \
+	done; wait
+	@for bench in $(MAIN_BENCHES); do \
+	  grep "^$$bench tt" build/main/$$bench.log || { tail -5 build/main/$$bench.log; exit 1; }; \
+	done
 
 # Python tests, every configuration through signoff, then the open items
-test: unit layout signoff pending
+test: unit layout ctrl-rebuilt signoff pending
 
 unit:
 	python3 -m pytest -q tests
@@ -59,8 +67,17 @@ crossings: layout
 	@grep -h "^row\|^[a-z]* [a-z_]*: " build/crossings/*.log
 
 # One bench at one corner while designing, without the mismatch samples: make sim BENCH=tone CORNER=slow_cold
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j 1 --out build/sim/$(BENCH)_$(CORNER)
 
 cases:
 	python3 tests/cases/make_cases.py
+
+# Control logic: ip/ctrl.spice from rtl/ctrl.sv, and a fresh copy for the rebuilt check
+.PHONY: ctrl ctrl-rebuilt
+
+ctrl:
+	python3 rtl/ctrl_netlist.py ip/ctrl.spice
+
+ctrl-rebuilt:
+	python3 rtl/ctrl_netlist.py build/ctrl/rebuilt/ctrl.spice

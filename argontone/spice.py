@@ -96,7 +96,7 @@ SELECTIONS = (
 )
 
 # Nets of one trim bit: its pin, the control logic's and level shifter's nets, and the DAC units it switches
-BIT_NODE = re.compile(r"^(trim|xdut\.(?:b|bb|d|db)|xdut\.xctrl\.x(?:and|nand)|xdut\.xshift|xdut\.xdac\.(?:tail|xbit))(\d)(.*)$")
+BIT_NODE = re.compile(r"^(trim|xdut\.(?:b|bb|d|db)|xdut\.xctrl\.x(?:b|bb)|xdut\.xshift|xdut\.xdac\.(?:tail|xbit))(\d)(.*)$")
 UNIT = re.compile(r"^_\d+")
 BITS = 6
 

@@ -1,7 +1,8 @@
 """Command bench `trim`: trim at 2.5 V and 27 C, then f0, gain and drift at the trimmed code.
 
-Prints f0_error_pct at the row's supply and 27 C, gain and the Z-mirror input's VSD at -40, 27 and 95 C,
-and drift_pct. A mismatch sample at another corner than tt prints f0_error_pct alone.
+Prints f0_error_pct at the row's supply and 27 C; gain, the Z-mirror input's VSD and the least VCE of
+the loop and cascode NPNs at -40, 27 and 95 C; and drift_pct. The nominal part also prints how far f0
+at code 32 may move up or down before the ideal code leaves 0 to 63, from f0 at codes 0 and 63.
 
 The part powers up once, at code 32, 2.5 V and 27 C. The trimmed part's operating points start from
 that state with the trimmed code's logic: the part as trimmed, and then taken to the row's supply
@@ -19,11 +20,21 @@ from . import measure, spice, trim
 TRIM_VDD = 2.5
 TRIM_TEMP = 27
 TEMPERATURES = (27, -40, 95)
-TYPICAL = "tt"
 SWEEP = "ac dec 200 100k 10meg"
 SOURCE = "VSOURCE source 0 dc 0 ac 1"
-MIRROR_INPUT = "xdut.xcore.mirror_input"
+CORE = "xdut.xcore"
+MIRROR_INPUT = f"{CORE}.mirror_input"
 VSD = re.compile(r"^z_input_vsd\s*=\s*(\S+)", re.MULTILINE)
+
+# Loop and cascode NPNs: collector and emitter nets. The pull-up pair shares its nets.
+NPN_NETS = {
+    "input": (f"{CORE}.input_collector", f"{CORE}.bottom"),
+    "lower": (f"{CORE}.middle", f"{CORE}.bottom"),
+    "upper": (f"{CORE}.level", f"{CORE}.middle"),
+    "pullup": (f"{CORE}.pullup_collector", "xdut.x"),
+    "cascode": (f"{CORE}.cascode_collector", f"{CORE}.pullup_collector"),
+}
+VCE = re.compile(r"^vce_(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 # From the state at code 32, 2.5 V and 27 C: every net by Newton's method alone and then with
 # ngspice's stepping, which reached -40 C in 10 to 40 s; where both fail, a power-up there
@@ -31,7 +42,10 @@ FROM_ELSEWHERE = ((spice.EVERY_NET, spice.DIRECT), (spice.EVERY_NET, spice.SOLVE
 
 
 def ac_deck(name, code, vdd, temperature, nodeset):
-    """IN to OUT, and the Z-mirror input's VSD at the same operating point."""
+    """IN to OUT, and the Z-mirror input's VSD and the NPNs' VCE at the same operating point."""
+    vce = []
+    for device, (collector, emitter) in NPN_NETS.items():
+        vce += [f"let vce_{device} = v({collector}) - v({emitter})", f"print vce_{device}"]
     return "\n".join([
         f"* argon_tone {name}",
         spice.header(temp=temperature, vdd=vdd),
@@ -40,6 +54,7 @@ def ac_deck(name, code, vdd, temperature, nodeset):
         spice.control("op",
                       f"let z_input_vsd = v(vdd) - v({MIRROR_INPUT})",
                       "print z_input_vsd",
+                      *vce,
                       SWEEP,
                       "let h = v(out)/v(in)",
                       f"wrdata {name}.txt h"),
@@ -53,6 +68,11 @@ def figures(name, path):
     if not match:
         raise spice.SimulationError(f"{name}.log holds no z_input_vsd")
     result["z_input_vsd"] = float(match.group(1))
+    vce = {device: float(value) for device, value in VCE.findall(log)}
+    missing = sorted(set(NPN_NETS) - set(vce))
+    if missing:
+        raise spice.SimulationError(f"{name}.log holds no VCE of {', '.join(missing)}")
+    result["npn_vce_min"] = min(vce.values())
     return result
 
 
@@ -91,23 +111,21 @@ def main():
     print(f"f0_code32_hz = {f0_mid:.6g}")
     print(f"trim_code = {code}")
 
-    # A mismatch sample away from the typical corner serves only the repeats of f0_trimmed, so it
-    # measures the trimmed part at 27 C alone.
-    sample = os.environ.get("SIGNOFF_SEED", "") != ""
-    room_only = sample and spice.environment("SIGNOFF_CORNER") != TYPICAL
+    # Trim span left at each end, nominal part only
+    if os.environ.get("SIGNOFF_SEED", "") == "":
+        ends = {end: response(f"span_code{end}", end, TRIM_VDD, TRIM_TEMP, state, trim.MID_CODE)["f0"]
+                for end in (trim.CODES[0], trim.CODES[-1])}
+        print(f"span_up_pct = {(trim.TARGET_HZ / ends[trim.CODES[0]] - 1.0) * 100.0:.4f}")
+        print(f"span_down_pct = {(1.0 - trim.TARGET_HZ / ends[trim.CODES[-1]]) * 100.0:.4f}")
 
     # Trimmed part over temperature
-    temperatures = (TRIM_TEMP,) if room_only else TEMPERATURES
     results = {temperature: response(f"trimmed_{temperature}", code, vdd, temperature, state, trim.MID_CODE)
-               for temperature in temperatures}
+               for temperature in TEMPERATURES}
     f0_room = results[TRIM_TEMP]["f0"]
     print(f"f0_error_pct = {(f0_room / trim.TARGET_HZ - 1.0) * 100.0:.4f}")
-    if room_only:
-        return
-    for temperature in TEMPERATURES:
-        print(f"gain = {results[temperature]['gain']:.5f}")
-    for temperature in TEMPERATURES:
-        print(f"z_input_vsd = {results[temperature]['z_input_vsd']:.4f}")
+    for name, digits in (("gain", 5), ("z_input_vsd", 4), ("npn_vce_min", 4)):
+        for temperature in TEMPERATURES:
+            print(f"{name} = {results[temperature][name]:.{digits}f}")
     drift, _ = measure.largest_deviation_pct(
         {temperature: results[temperature]["f0"] for temperature in TEMPERATURES}, f0_room)
     print(f"drift_pct = {drift:.4f}")

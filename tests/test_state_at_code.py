@@ -11,6 +11,8 @@ def state_of_code(code):
         state[f"trim{bit}"] = 1.2 * value
         state[f"xdut.d{bit}"] = 2.5 * value
         state[f"xdut.xshift{bit}.set"] = 2.5 * (1 - value)
+        state[f"xdut.xctrl.xb{bit}.net1"] = 1.2 * (1 - value)
+        state[f"xdut.xctrl.xbb{bit}.net1"] = 0.6 * value
         state[f"xdut.xdac.tail{bit}"] = 1.3 + 0.2 * value
         for unit in range(1, 2 ** bit + 1):
             state[f"xdut.xdac.xbit{bit}_{unit:02d}.mid"] = 0.5 + 0.1 * value
