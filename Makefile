@@ -11,8 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := trim tone idle
 
 main: layout
-	mkdir -p build/main
-	for bench in $(MAIN_BENCHES); do \
+	@mkdir -p build/main
+	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --at vdd=2.5 -j 1 --out build/main/$$bench \
 	    > build/main/$$bench.log 2>&1 & \
 	done; wait
@@ -21,7 +21,7 @@ main: layout
 	done
 
 # Python tests, every configuration through signoff, then the open items
-test: unit layout ctrl-rebuilt signoff pending
+test: model unit layout ctrl-rebuilt signoff pending
 
 unit:
 	python3 -m pytest -q tests
@@ -67,7 +67,7 @@ crossings: layout
 	@grep -h "^row\|^[a-z]* [a-z_]*: " build/crossings/*.log
 
 # One bench at one corner while designing, without the mismatch samples: make sim BENCH=tone CORNER=slow_cold
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j 1 --out build/sim/$(BENCH)_$(CORNER)
 
 cases:
@@ -81,3 +81,20 @@ ctrl:
 
 ctrl-rebuilt:
 	python3 rtl/ctrl_netlist.py build/ctrl/rebuilt/ctrl.spice
+
+# The Verilog-A model, compiled by OpenVAF: build/model/argon_tone.osdi
+.PHONY: model maps
+model:
+	mkdir -p build/model
+	openvaf model/argon_tone.va -o build/model/argon_tone.osdi
+
+# The model's f0 against every code at each corner and at -40, 27 and 95 C, and the production trim over
+# those maps, from the model bench at each corner: doc/maps.csv, doc/maps_trim.csv and doc/maps_f0.png
+MAP_CORNERS := tt slow_cold fast_hot
+
+maps: model layout
+	for corner in $(MAP_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out build/model_runs/model_$$corner || exit 1; \
+	done
+	python3 -m pip install -q matplotlib numpy
+	python3 -m argontone.model_maps build/model_runs

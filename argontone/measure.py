@@ -188,3 +188,20 @@ def phase_margin(frequency, loop_gain):
         if worst is None or margin < worst[0]:
             worst = (float(margin), crossing)
     return worst
+
+
+def band_noise(frequency, density, lower, upper):
+    """RMS of a noise density (per root hertz) between two frequencies, by the trapezoidal rule in f.
+
+    The band must lie inside the sweep; the density is interpolated in log f at its ends.
+    """
+    frequency, density = check_sweep(frequency, density)
+    if np.any(density < 0):
+        raise MeasurementError("a noise density cannot be negative")
+    if not frequency[0] <= lower < upper <= frequency[-1]:
+        raise MeasurementError(f"the band {lower:.4g} to {upper:.4g} Hz is not inside the sweep")
+    inside = (frequency > lower) & (frequency < upper)
+    ends = np.interp(np.log([lower, upper]), np.log(frequency), density ** 2)
+    f = np.concatenate(([lower], frequency[inside], [upper]))
+    power = np.concatenate(([ends[0]], density[inside] ** 2, [ends[1]]))
+    return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f))))

@@ -105,6 +105,17 @@ echo "alpha = $&alpha"
 echo "alpha_phase_deg = $&alpha_phase_deg"
 echo "alpha_peak = $&alpha_peak"
 
+* X-port impedance at f0, Z held; its phase is the lag of the loop, which acts as inductance in series with Rx
+let x_impedance = (v(x_alpha)-v(y_alpha))/(-i(vx_alpha))
+let x_phase = 180/pi*cph(x_impedance)
+let x_reactance = imag(x_impedance)
+meas ac x_phase_f0 find x_phase at=1.154meg
+meas ac x_reactance_f0 find x_reactance at=1.154meg
+let x_phase_deg = x_phase_f0
+let x_reactance_ohm = x_reactance_f0
+echo "x_phase_deg = $&x_phase_deg"
+echo "x_reactance_ohm = $&x_reactance_ohm"
+
 * supply current from a transient, the bench I0 included
 * EN rising at 2 us with C2 at 0 V, EN falling at 40 us
 tran 1n 60u 0 5n

@@ -59,10 +59,10 @@ let v_sink_gate = v(xdut.xcore.sink_gate)[last]
 echo "v_sink_gate = $&v_sink_gate"
 let v_sink_cascode = v(xdut.xcore.sink_cascode)[last]
 echo "v_sink_cascode = $&v_sink_cascode"
-let vce_ptat_q1 = v(xdut.xptat.collector1)[last]
-echo "vce_ptat_q1 = $&vce_ptat_q1"
-let vce_ptat_q8a = v(xdut.xptat.collector8)[last] - v(xdut.xptat.emitter8)[last]
-echo "vce_ptat_q8a = $&vce_ptat_q8a"
+let vce_ptat_small = v(xdut.xptat.collector_small)[last]
+echo "vce_ptat_small = $&vce_ptat_small"
+let vce_ptat_large = v(xdut.xptat.collector_large)[last] - v(xdut.xptat.emitter_large)[last]
+echo "vce_ptat_large = $&vce_ptat_large"
 let vce_ptat_qcascode = v(xdut.xptat.cascode_foot)[last]
 echo "vce_ptat_qcascode = $&vce_ptat_qcascode"
 let vce_vref_qreference = v(xdut.xvref.reference_base)[last]

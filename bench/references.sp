@@ -30,7 +30,7 @@ Iprobe_f0 0 vref sin(0 2u 1.154meg 358u)
 
 .option method=gear reltol=1e-4
 .control
-save vdd idac vref vsupply#branch vdac#branch xptat.collector1 xptat.collector8 xptat.emitter8 xvref.core
+save vdd idac vref vsupply#branch vdac#branch xptat.collector_small xptat.collector_large xptat.emitter_large xvref.core
 tran 5n 369u 0 5n uic
 let idac_now = i(vdac)*1e6
 let supply_now = -i(vsupply)*1e6
@@ -97,14 +97,14 @@ let vref_follow_overshoot_pct = 100*(follow_max - follow_after)/(follow_after - 
 echo "vref_follow_overshoot_pct = $&vref_follow_overshoot_pct"
 
 * NPN collector-emitter stress over the whole run
-let vce_one = v(xptat.collector1)
-let vce_eight = v(xptat.collector8) - v(xptat.emitter8)
-meas tran vce_one_max max vce_one from=0 to=350u
-meas tran vce_eight_max max vce_eight from=0 to=350u
+let vce_small = v(xptat.collector_small)
+let vce_large = v(xptat.collector_large) - v(xptat.emitter_large)
+meas tran vce_small_max max vce_small from=0 to=350u
+meas tran vce_large_max max vce_large from=0 to=350u
 meas tran vce_shunt_max max v(vref) from=0 to=350u
-let npn_vce_max_v = vce_one_max
-if vce_eight_max > npn_vce_max_v
-  let npn_vce_max_v = vce_eight_max
+let npn_vce_max_v = vce_small_max
+if vce_large_max > npn_vce_max_v
+  let npn_vce_max_v = vce_large_max
 end
 if vce_shunt_max > npn_vce_max_v
   let npn_vce_max_v = vce_shunt_max

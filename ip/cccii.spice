@@ -5,7 +5,7 @@
 XPi0_diode IIN IIN VDD VDD sg13_hv_pmos w=8u l=4u $ long for matching, wide so the copies keep 0.15 V of VSD
 XPi0_level level IIN VDD VDD sg13_hv_pmos w=8u l=4u $ I0 into the diode stack
 XPi0_sink sink_cascode IIN VDD VDD sg13_hv_pmos w=8u l=4u $ I0 into the NMOS reference
-XPi0_cascode_base cascode_base IIN VDD VDD sg13_hv_pmos w=4u l=4u $ I0/2 for the cascode base follower, saves supply current
+XPi0_cascode_base cascode_base IIN VDD VDD sg13_hv_pmos w=4u l=4u $ I0/2 for the cascode base followers, saves supply current
 
 * NMOS sink reference, stacked diodes
 XNref_cascode sink_cascode sink_cascode sink_gate VSS sg13_hv_nmos w=4u l=1u $ unit cascode
@@ -28,19 +28,22 @@ XNinput_cascode VDD cascode_base input_collector VSS sg13_hv_nmos w=4u l=1u $ VC
 XNx_cascode X sink_cascode x_sink VSS sg13_hv_nmos w=8u l=1u ng=2 $ 2 units
 XNx x_sink sink_gate VSS VSS sg13_hv_nmos w=16u l=4u ng=2 $ 2 units
 
-* pull-up cascode, base one PMOS VSG above X
-* At 2.3 V only 1.22 V lies between X and VDD. The pull-up pair gets 0.16 V at ff and -40 C
-* up to 0.37 V at ss and 95 C, and the cascode the rest above the mirror input.
-* The follower's body is on VDD: its body effect grows with VDD and gives the pull-up pair
-* more room at 2.7 V without taking it from the cascode at 2.3 V.
+* pull-up cascode, base one PMOS VSG above X or above the Z-mirror gate, whichever is lower
+* At 2.3 V the pull-up pair and the cascode share what the Z-mirror input leaves above X: 0.90 V
+* at ff and -40 C but 0.46 V at ss and 95 C. The follower from X sets the pair's VCE where the room
+* is wide; where the mirror input takes more, the follower from its gate takes the base down with
+* it, so that the two NPNs split the room. The followers share the I0/2.
+* The bodies are on VDD: the body effect grows with VDD and gives the pull-up pair more room
+* at 2.7 V without taking it from the cascode at 2.3 V.
 XQcascode cascode_collector cascode_base pullup_collector VSS npn13G2 Nx=1 selft=0 $ 2 I0
-XPcascode_follower VSS X cascode_base VDD sg13_hv_pmos w=2u l=1.5u $ wide, so its source keeps 0.16 V at slow_cold
+XPcascode_follower VSS X cascode_base VDD sg13_hv_pmos w=1u l=4u $ long, so the pair keeps 0.25 V at ff and -40 C
+XPcascode_limit VSS mirror_gate cascode_base VDD sg13_hv_pmos w=2u l=1.5u $ cascode keeps 0.21 V at ss and 95 C
 
 * cascode base floor
 * While C2 is still low after enable the floor holds the cascode base near
 * VDD - 0.9 V. This keeps both pull-up NPNs under 1.5 V and the input NPN
 * out of saturation. It is idle once X is up.
-XNcascode_floor VDD ENH cascode_base VSS sg13_hv_nmos w=2u l=1u $ stronger than the follower at X = 0
+XNcascode_floor VDD ENH cascode_base VSS sg13_hv_nmos w=1u l=1.5u $ weaker lets the cascode pass 1.5 V at slow_cold, stronger the pair at fast_hot
 
 * Z mirror, input one PMOS VSG above the mirror gate
 * The shift is a wide PMOS diode in its own well, so the input keeps the difference of two

@@ -13,9 +13,8 @@ RATIO = 12
 
 
 def pair_lines():
-    letters = "abcdefghijklmnopqrstuvwxyz"
-    lines = [f"XQ1{letters[k]} collector1 base VSS VSS npn13G2 Nx=1 selft=0" for k in range(SMALL_UNITS)]
-    lines += [f"XQ8_{k:03d} collector8 base emitter8 VSS npn13G2 Nx=1 selft=0"
+    lines = [f"XQsmall_{k:02d} collector_small base VSS VSS npn13G2 Nx=1 selft=0" for k in range(1, SMALL_UNITS + 1)]
+    lines += [f"XQlarge_{k:03d} collector_large base emitter_large VSS npn13G2 Nx=1 selft=0"
               for k in range(1, SMALL_UNITS * RATIO + 1)]
     return lines
 

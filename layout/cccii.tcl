@@ -12,7 +12,8 @@ set devices {
     Pz_input                {p 2 3/2     mirror_input mirror_gate VDD}
     Pz_output               {p 2 3/2     z_cascode mirror_gate VDD}
     Pz_switch               {p 1 4/0.5   mirror_input ENHB cascode_collector}
-    Pcascode_follower       {p 1 2/1.5   VSS X cascode_base}
+    Pcascode_follower       {p 1 1/4     VSS X cascode_base}
+    Pcascode_limit          {p 1 2/1.5   VSS mirror_gate cascode_base}
     Poff_i0                 {p 1 1/0.5   IIN ENH VDD}
     Poff_mirror             {p 1 1/0.5   mirror_gate ENH VDD}
     Poff_z_cascode_gate     {p 1 1/0.5   z_cascode_gate ENH VDD}
@@ -25,16 +26,16 @@ set devices {
     Qupper                  {q 1 -       level level middle}
     Qcascode                {q 1 -       cascode_collector cascode_base pullup_collector}
     Qz_shift_cascode        {q 1 -       mirror_gate mirror_gate z_cascode_gate}
-    Nref                    {n 1 8/4     sink_gate sink_gate VSS}
-    Nbottom                 {n 2 16/4    bottom sink_gate VSS}
-    Nx                      {n 2 16/4    x_sink sink_gate VSS}
-    Nz                      {n 3 24/4    z_sink sink_gate VSS}
-    Nz_shift_sink           {n 1 8/4     z_cascode_gate sink_gate VSS}
+    Nref                    {n 2 8/4     sink_gate sink_gate VSS}
+    Nbottom                 {n 4 16/4    bottom sink_gate VSS}
+    Nx                      {n 4 16/4    x_sink sink_gate VSS}
+    Nz                      {n 6 24/4    z_sink sink_gate VSS}
+    Nz_shift_sink           {n 2 8/4     z_cascode_gate sink_gate VSS}
     Nref_cascode            {n 1 4/1     sink_cascode sink_cascode sink_gate}
     Nx_cascode              {n 2 8/1     X sink_cascode x_sink}
     Nz_cascode              {n 3 12/1    Z sink_cascode z_sink}
     Ninput_cascode          {n 1 4/1     VDD cascode_base input_collector}
-    Ncascode_floor          {n 1 2/1     VDD ENH cascode_base}
+    Ncascode_floor          {n 1 1/1.5   VDD ENH cascode_base}
     Noff_sink_gate          {n 1 1/0.5   sink_gate ENHB VSS}
     Noff_sink_cascode       {n 1 1/0.5   sink_cascode ENHB VSS}
     Noff_level              {n 1 1/0.5   level ENHB VSS}
@@ -46,26 +47,35 @@ set devices {
 }
 
 # Floorplan, one row a line from VDD down: the kind of its ties, then units west to east.
-# ~NAME is a dummy of NAME's unit, @X puts the next unit's centre at X um, | leaves a gap.
-# I0 mirror: common centroid about the diode. Z mirror: interdigitated. Loop NPNs: pull-up a, lower,
-# input, upper, pull-up b, one orientation, between the cascode NPN and the Z-mirror shift NPN, which
-# stand at the row's ends in place of dummies. An npn13G2 with no current stops ngspice's Newton
-# iterations at 27 and 95 C (note "No operating point of the whole circuit with the extracted
-# core"), so the row has none. NMOS sinks: a 3 x 3 common-centroid array (reference in
-# the middle), each under its row of cascodes, same columns. The PMOS in wells of their own keep
-# NW.b1's 1.8 um from the shared well, so they sit among the NMOS.
-lassign {10 15.6 21.2} col0 col1 col2
+# ~NAME is a dummy of NAME's unit, @X puts the next unit's centre at X um, | leaves a gap,
+# above=N and below=N keep room for N tracks in the channel above or below the row.
+# I0 mirror: common centroid about its middle unit, the level sources beside it. Z mirror:
+# interdigitated. Loop NPNs: pull-up b, upper, input, lower, pull-up a, one orientation, between the
+# Z-mirror shift NPN and the cascode NPN, which stand at the row's ends in place of dummies. An
+# npn13G2 with no current stops ngspice's Newton iterations at 27 and 95 C (note "No operating point
+# of the whole circuit with the extracted core"), so the row has none. Power-down switches: that of
+# IIN at the I0 mirror, those of mirror_gate and z_cascode_gate above the Z-mirror shift NPN, those
+# of level, input_collector and the cascode nodes at the loop row's east end, the rest beside the
+# NMOS cascodes. NMOS sinks: half units in three rows, point-symmetric about the array's centre, so
+# every sink has its centroid there (checked below); the middle row holds the sinks of the loop nets
+# bottom and z_cascode_gate. The PMOS in wells of their own keep NW.b1's 1.8 um from the shared
+# well, so they sit among the NMOS.
+# Columns of the sink array, in um
+set columns {}
+for {set i 0} {$i < 6} {incr i} { lappend columns [expr {6.0 + $i * 6.4}] }
+lassign $columns c0 c1 c2 c3 c4 c5
 set rows [subst {
-    {p Poff_i0 Poff_mirror Poff_z_cascode_gate | ~Pi0_cascode_base Pi0_level Pi0_sink Pi0_diode Pi0_cascode_base
-       Pi0_diode Pi0_sink Pi0_level ~Pi0_cascode_base}
-    {p | ~Pz_input Pz_input Pz_output Pz_output Pz_input ~Pz_input | Pcascode_follower Pz_switch}
-    {q Qcascode Qpullup_a Qlower Qinput Qupper Qpullup_b Qz_shift_cascode}
-    {n Noff_level Noff_sink_gate @$col0 ~Nref_cascode @$col1 Nz_cascode @$col2 Nx_cascode | Pz_shift | Pz_cascode}
-    {n Noff_x Noff_z @$col0 Nbottom @$col1 Nz @$col2 Nx | Ninput_cascode Ncascode_floor}
-    {n Noff_sink_cascode Noff_input @$col0 Nz_cascode @$col1 Nref_cascode @$col2 ~Nref_cascode}
-    {n Noff_cascode_collector Noff_cascode_base @$col0 Nz @$col1 Nref @$col2 Nz_shift_sink}
-    {n @$col0 Nx_cascode @$col1 Nz_cascode @$col2 ~Nref_cascode}
-    {n @$col0 Nx @$col1 Nz @$col2 Nbottom}
+    {p Poff_i0 | ~Pi0_cascode_base Pi0_sink Pi0_diode Pi0_level Pi0_cascode_base Pi0_level Pi0_diode
+       Pi0_sink ~Pi0_cascode_base}
+    {p Poff_z_cascode_gate Poff_mirror | ~Pz_input Pz_input Pz_output Pz_output Pz_input ~Pz_input |
+       Pcascode_follower Pcascode_limit Pz_switch}
+    {q Qz_shift_cascode Qpullup_b Qupper Qinput Qlower Qpullup_a Qcascode | Noff_level Noff_input
+       Noff_cascode_base Noff_cascode_collector}
+    {n Pz_shift | Pz_cascode | Nz_cascode Nx_cascode Nref_cascode Nz_cascode Nx_cascode Nz_cascode |
+       Ninput_cascode Ncascode_floor Noff_x Noff_z Noff_sink_cascode Noff_sink_gate}
+    {n @$c0 Nz @$c1 Nx @$c2 Nref @$c3 Nz @$c4 Nx @$c5 Nz}
+    {n below=3 @$c0 Nbottom @$c1 Nbottom @$c2 Nz_shift_sink @$c3 Nz_shift_sink @$c4 Nbottom @$c5 Nbottom}
+    {n @$c0 Nz @$c1 Nx @$c2 Nz @$c3 Nref @$c4 Nx @$c5 Nz}
 }]
 set ports {Y X Z IIN ENH ENHB VDD VSS}
 
@@ -154,8 +164,10 @@ foreach row $rows {
     set cursor 1.5
     set at ""
     set units {}
+    set room {above 0 below 0}
     foreach item [lrange $row 1 end] {
         if {$item eq "|"} { set cursor [expr {$cursor + 2.0}]; continue }
+        if {[regexp {^(above|below)=([0-9]+)$} $item -> side count]} { dict set room $side $count; continue }
         if {[string index $item 0] eq "@"} { set at [string range $item 1 end]; continue }
         set dummy [expr {[string index $item 0] eq "~"}]
         set name [string trimleft $item ~]
@@ -166,9 +178,9 @@ foreach row $rows {
         set at ""
         set cursor [expr {$cx + $x2 + ($cell eq "npn13G2" ? 0 : $gap)}]
         set east [expr {max($east, $cx + $x2)}]
-        lappend units [list $cell $cx $y1 $y2 $terms $unit_kind $x1 $x2]
+        lappend units [list $cell $cx $y1 $y2 $terms $unit_kind $x1 $x2 $name $dummy]
     }
-    lappend placed [list $kind $units]
+    lappend placed [list $kind $units $room]
 }
 dict for {name fields} $devices {
     if {![dict exists $used $name] || [dict get $used $name] != [lindex $fields 1]} {
@@ -215,12 +227,13 @@ proc stub {terminal cx cy to tie} {
 
 # Slices from the top: tie strip, channel, row, channel, tie strip
 set strips {}
+set centres {}
 set tracks {}
 set y 0
 set well_top 0
 strip [lindex $placed 0 0] $y
 foreach slice $placed next [lrange $placed 1 end] {
-    lassign $slice kind units
+    lassign $slice kind units room
     set tie [dict get {p VDD n VSS q VSS} $kind]
     # nets of the channels above and below the row
     set above {}
@@ -233,18 +246,19 @@ foreach slice $placed next [lrange $placed 1 end] {
             }
         }
     }
-    set top [expr {$y - 0.3 - $margin - max(0, [llength $above] - 1) * $pitch - $clear}]
+    set top [expr {$y - 0.3 - $margin - max(0, [llength $above] - 1, [dict get $room above] - 1) * $pitch - $clear}]
     set height 0
     foreach unit $units { set height [expr {max($height, [lindex $unit 3] - [lindex $unit 2])}] }
     set bottom [expr {$top - $height}]
-    set lower [expr {$bottom - $clear - max(0, [llength $below] - 1) * $pitch - $margin - 0.3}]
+    set lower [expr {$bottom - $clear - max(0, [llength $below] - 1, [dict get $room below] - 1) * $pitch - $margin - 0.3}]
     set level {}
     foreach net $above n [lsearch -all $above *] { dict set level up $net [expr {$y - 0.3 - $margin - $n * $pitch}] }
     foreach net $below n [lsearch -all $below *] { dict set level down $net [expr {$bottom - $clear - $n * $pitch}] }
     set reach {}
     foreach unit $units {
-        lassign $unit cell cx y1 y2 terms unit_kind x1 x2
+        lassign $unit cell cx y1 y2 terms unit_kind x1 x2 name dummy
         set cy [expr {$top - $y2}]
+        if {!$dummy} { dict lappend centres $name [list [snap $cx] [snap [expr {$cy + ($y1 + $y2) / 2.0}]]] }
         box values [snap $cx] [snap $cy] [snap $cx] [snap $cy]
         getcell $cell child 0 0
         if {$unit_kind eq "w"} {
@@ -277,6 +291,22 @@ foreach slice $placed next [lrange $placed 1 end] {
     }
 }
 
+# Common centroid of the NMOS sinks, to 10 nm
+set sinks {Nref Nbottom Nx Nz Nz_shift_sink}
+foreach name $sinks {
+    set places [dict get $centres $name]
+    set n [llength $places]
+    dict set centroid $name [list [expr {[tcl::mathop::+ {*}[lmap p $places { lindex $p 0 }]] / $n}] \
+                                  [expr {[tcl::mathop::+ {*}[lmap p $places { lindex $p 1 }]] / $n}]]
+}
+lassign [dict get $centroid Nref] centre_x centre_y
+foreach name $sinks {
+    lassign [dict get $centroid $name] x y
+    if {abs($x - $centre_x) > 0.01 || abs($y - $centre_y) > 0.01} {
+        error "$name: centroid at $x $y, the reference's at $centre_x $centre_y"
+    }
+}
+
 # The shared n-well, closed by tie strips at its west and east ends. Their contacts stop short of
 # the strips' own, whose grid they would not share (Cnt.b).
 set well_strips [lsort -real -decreasing [lmap s $strips { if {[lindex $s 0] eq "VDD"} { lindex $s 1 } else continue }]]
@@ -289,12 +319,41 @@ foreach x [list 0.3 [expr {$east - 0.3}]] {
     }
 }
 
+# Risers on Metal4 join the tracks of an inner net in place, at an x within their spans where no
+# other riser runs; only the ports and the supplies go east to trunks.
+set risers {}
+foreach net [lsort -unique [lmap track $tracks { lindex $track 0 }]] {
+    set own [lsearch -all -inline -index 0 $tracks $net]
+    if {$net in $ports || [llength $own] < 2} continue
+    set ys [lmap track $own { lindex $track 1 }]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    set west [tcl::mathfunc::max {*}[lmap track $own { lindex $track 2 }]]
+    set east_end [tcl::mathfunc::min {*}[lmap track $own { lindex $track 3 }]]
+    set centre [snap [expr {($west + $east_end) / 2.0}]]
+    for {set step 0} {1} {incr step} {
+        set x [expr {$centre + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.25}]
+        set free 1
+        foreach riser $risers {
+            lassign $riser other_x other_y1 other_y2
+            if {abs($other_x - $x) < $pitch && $other_y1 < $y2 + $pitch && $other_y2 > $y1 - $pitch} { set free 0; break }
+        }
+        if {$free} break
+    }
+    lappend risers [list $x $y1 $y2]
+    rect metal4 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    set tracks [lmap track $tracks {
+        lassign $track name y x1 x2
+        if {$name eq $net} {
+            via via3 $x $y
+            list $name $y [expr {min($x1, $x)}] [expr {max($x2, $x)}]
+        } else { set track }
+    }]
+}
+
 # Trunks on Metal4, east of the rows: the supplies 1 um wide, kept 0.6 um from their neighbours
 set nets {VDD VSS}
-foreach track $tracks {
-    set net [lindex $track 0]
-    if {$net ni $nets && ($net in $ports || [llength [lsearch -all -index 0 $tracks $net]] > 1)} { lappend nets $net }
-}
+foreach net $ports { if {$net ni $nets} { lappend nets $net } }
 set x [expr {$east + 1.5}]
 foreach net $nets {
     set half [expr {$net in {VDD VSS} ? 0.5 : 0.1}]
@@ -310,6 +369,8 @@ foreach track $tracks {
         via via3 $x2 $y
         dict lappend ends $net $y
     }
+    # Metal3's minimum area
+    set x2 [expr {max($x2, $x1 + 0.5)}]
     rect metal3 [expr {$x1 - 0.15}] [expr {$y - 0.1}] [expr {$x2 + 0.15}] [expr {$y + 0.1}]
 }
 foreach s $strips {
@@ -324,7 +385,8 @@ foreach s $strips {
 dict for {net ys} $ends {
     set x [dict get $trunk $net]
     set half [expr {$net in {VDD VSS} ? 0.5 : 0.1}]
-    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    # at least 0.8 um, for Metal4's minimum area
+    set top [expr {max([tcl::mathfunc::max {*}$ys] + 0.3, [tcl::mathfunc::min {*}$ys] + 0.5)}]
     rect metal4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + $half}] $top
     if {$net in $ports} {
         box values [snap [expr {$x - 0.1}]] [snap [expr {$top - 0.25}]] [snap [expr {$x + 0.1}]] [snap [expr {$top - 0.05}]]
