@@ -151,3 +151,68 @@ repaired in this issue; the figures of the fixes come from the runs named in the
        drive node and 10 fF of feedforward in the VREF follower (``ptat``, ``vref``); vref_impedance
        is then 108.8 Ohm at slow_cold and open in ``signoff/pending``.
      - rows loop_phase_margin and stability (bench ``step``)
+
+Review of the drawn core
+------------------------
+
+The landing with every row on the extracted core was read as built and run at its worst cases,
+with mismatch samples where stated. The figures of the fixes come from the runs named in the
+README and in the notes under ``doc/failures``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Drift with mismatch was never run at slow_cold, where the nominal part drifts 2.31%; two
+       samples there gave 2.21 and 2.68%, and the drift spread with the trimmed code.
+     - high
+     - Every mismatch sample of bench ``trim`` runs -40, 27 and 95 C. The spread's cause is the
+       MOS mirrors' ratio errors, which change with temperature; the PTAT mirror units are 4u/8u
+       (the ratio's sigma over temperature 0.28% to 0.14% in the PTAT alone) and the pair 8 to 96
+       emitters. The coefficient of I0 was worked through and not built (record "f0 drift,
+       attempt 1").
+     - rows f0_drift_mismatch_slow_cold and f0_drift_mismatch_fast_hot (8 samples each),
+       f0_drift_mismatch, f0_drift_stretch (stretch, open)
+   * - E2
+     - fast_hot trimmed to codes 0 to 4 and a part misses +2% once f0 at code 32 is 4.0% above
+       nominal, while mismatch spread f0 at code 32 with a sigma near 2.0%.
+     - high
+     - The reroute of E3 takes out the wiring's +3.0%, which centres the span on the corners:
+       fast_hot trims to code 3 with 4.84% left above, slow_cold to code 54 with 4.48% left
+       below. The spread of f0 at code 32 was traced by device group (HBTs, the PTAT's, DAC's and
+       conveyor's MOS devices); the PTAT pair and mirror were enlarged. The conveyor's NMOS sinks
+       and I0 mirror, the largest share now, are not enlarged yet.
+     - rows trim_span_up and trim_span_down at every corner, f0_code32_spread (10 samples at tt,
+       open), f0_trimmed_mismatch_slow_cold and f0_trimmed_mismatch_fast_hot
+   * - E3
+     - ``level``, ``z_cascode_gate``, ``bottom`` and ``mirror_gate`` ran through the east trunks
+       with 70 to 108 fF each, and the extracted core's f0 at code 32 was 3.0% above the
+       schematic's.
+     - medium
+     - Inner nets join their tracks on local Metal4 risers, the switches sit beside the devices
+       they park; the core's wiring is 374 fF in all and f0 at code 32 is 0.58% above the
+       schematic's at tt.
+     - row x_port_phase of ``signoff/cccii.toml`` (the X-port phase at 1.154 MHz on the extracted
+       core), the README's comparison of the two cores
+   * - E4
+     - At ff, -40 C and 2.3 V the pull-up pair kept 0.152 V with its base-collector junction
+       forward-biased by 0.602 V.
+     - medium
+     - The cascode's base is the lower of a follower from X (1u/4u) and one from the Z-mirror
+       gate (2u/1.5u). The pair keeps 0.261 V there, and the cascode 0.213 V at ss, 95 C and
+       2.3 V, where the Z-mirror input leaves 0.467 V for both.
+     - row npn_vce_least (the least VCE of the loop and cascode NPNs of the trimmed part at -40,
+       27 and 95 C, every corner and supply; open at slow_cold and 2.3 V), npn_vce_enable_rise
+   * - E5
+     - The NMOS sinks were called a 3 x 3 common-centroid array, but ``Nz`` sat a third of a
+       pitch off centre.
+     - low
+     - 18 half units in three rows, point-symmetric; the layout script stops if any sink's
+       centroid lies more than 10 nm off the array's centre.
+     - ``make layout``, LVS of ``signoff/cccii.toml``
