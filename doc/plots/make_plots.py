@@ -27,7 +27,7 @@ def f0_against_code(spec):
     axes.axhline(trim.TARGET_HZ / 1e6, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("TRIM code")
     axes.set_ylabel("f0 (MHz)")
-    axes.set_title("f0 against code at each corner, schematic")
+    axes.set_title("f0 against code at each corner, extracted core")
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -40,16 +40,36 @@ def response(spec):
     axes.semilogx(frequency, 20 * np.log10(np.abs(value)))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|OUT/IN| (dB)")
-    axes.set_title("IN to OUT at code 32, tt, 2.5 V, 27 C, schematic")
+    axes.set_title("IN to OUT at code 32, tt, 2.5 V, 27 C, extracted core")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(HERE / "response_tt.png", dpi=110)
+
+
+def drift(spec):
+    """f0 of the trimmed part at -40, 27 and 95 C against its 27 C value, at each corner's own supply."""
+    supplies = {"slow_cold": "2.3", "tt": "2.5", "fast_hot": "2.7"}
+    temperatures = (-40, 27, 95)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        folder = spec / "trim" / f"{corner}_vdd_{supplies[corner]}"
+        f0 = [measure.bandpass(*measure.read_response(folder / f"trimmed_{t}.txt"))["f0"] for t in temperatures]
+        axes.plot(temperatures, [100 * (value / f0[1] - 1) for value in f0], marker="o", label=corner)
+    axes.axhspan(-3, 3, color="grey", alpha=0.12, linewidth=0)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("f0 / f0(27 C) - 1 (%)")
+    axes.set_title("Drift of the trimmed part, extracted core")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(HERE / "drift.png", dpi=110)
 
 
 def main(argv):
     spec = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/argon_tone/spec")
     f0_against_code(spec)
     response(spec)
+    drift(spec)
 
 
 if __name__ == "__main__":
