@@ -10,21 +10,11 @@ f0 at all 64 codes and each temperature to maps.csv and the fitted parameters to
 import json
 from pathlib import Path
 
-from . import measure, model, model_blocks, model_run, spice, trim
-from .trim_bench import SOURCE, SWEEP
+from . import measure, model, model_blocks, model_run, spice, sweep_bench, trim
+from .trim_bench import SOURCE
 
 MAP_TEMPERATURES = (-40.0, 27.0, 95.0)
 COMPARED_CODES = model.FIT_CODES
-
-
-def circuit_deck(code, nodeset):
-    return "\n".join([
-        f"* argon_tone model bench, whole circuit at code {code}",
-        spice.header(),
-        spice.circuit(code, SOURCE),
-        nodeset,
-        spice.control(SWEEP, "let h = v(out)/v(in)", f"wrdata model_circuit_{code}.txt h"),
-    ])
 
 
 def circuit_f0():
@@ -33,7 +23,7 @@ def circuit_f0():
     f0 = {}
     for code in COMPARED_CODES:
         path = spice.run_from_state(f"model_circuit_{code}", spice.state_at_code(state, model.MID_CODE, code),
-                                    lambda nodeset, code=code: circuit_deck(code, nodeset),
+                                    lambda nodeset, code=code: sweep_bench.deck(code, nodeset, "model_circuit"),
                                     [f"model_circuit_{code}.txt"])[0]
         f0[code] = measure.bandpass(*measure.read_response(path))["f0"]
     return f0

@@ -98,12 +98,14 @@ def plot(maps, circuits, path):
     plt.close(figure)
 
 
-def main(folder):
+def main(folder, source=None):
+    """Maps from the model runs in FOLDER; SOURCE names those runs in the files' headers."""
     folder = Path(folder)
     runs = {corner: folder / f"model_{corner}" / "spec" / "model" / corner for corner in CORNERS}
     maps = {corner: read_map(run / "maps.csv") for corner, run in runs.items()}
     circuits = {corner: read_circuit(run / "fit.json") for corner, run in runs.items()}
-    source = f"signoff sim signoff/argon_tone.toml model --corner CORNER --samples 0 -j 1 --out {folder}/model_CORNER"
+    if source is None:
+        source = f"signoff sim signoff/argon_tone.toml model --corner CORNER --samples 0 -j 1 --out {folder}/model_CORNER"
     doc = ROOT / "doc"
 
     with (doc / "maps.csv").open("w") as table:
@@ -127,9 +129,9 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m argontone.model_maps RUN_FOLDER")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: python3 -m argontone.model_maps RUN_FOLDER [DESCRIPTION OF THE RUNS]")
     try:
-        main(sys.argv[1])
+        main(*sys.argv[1:])
     except (MapError, trim.TrimError, measure.MeasurementError) as error:
         sys.exit(f"model_maps: {error}")

@@ -13,13 +13,14 @@ from . import measure, spice, trim
 from .trim_bench import SOURCE, SWEEP
 
 
-def deck(code, nodeset):
+def deck(code, nodeset, name="sweep"):
+    """IN to OUT of the whole circuit at one code, written to NAME_CODE.txt."""
     return "\n".join([
-        f"* argon_tone sweep bench, code {code}",
+        f"* argon_tone {name}, code {code}",
         spice.header(),
         spice.circuit(code, SOURCE),
         nodeset,
-        spice.control(SWEEP, "let h = v(out)/v(in)", f"wrdata sweep_{code}.txt h"),
+        spice.control(SWEEP, "let h = v(out)/v(in)", f"wrdata {name}_{code}.txt h"),
     ])
 
 

@@ -5,9 +5,12 @@ Each block's shortest bench was run once at four corners beyond the specificatio
 ``crossings/argon_tone.toml``, which includes the project's configuration and adds them. CI does not
 run it. The figures below are from ``make crossings``, which runs ``signoff sim
 crossings/argon_tone.toml BENCH --corner CORNER --samples 0`` for the benches references, dac,
-cccii, buffer and levels. ``cccii`` is extracted from its layout as drawn now, with the kit's
+cccii, buffer and levels. ``cccii`` was extracted from its layout as drawn then, with the kit's
 self-heating on as the extraction writes it, and its bench sets a chgtol of 0.1 fC; every other block
 is simulated from its schematic.
+
+These runs were made before the PTAT pair became 1:12, VREF's bias mirrors were enlarged and the core
+was rerouted with its two-follower cascode base; the crossings have not been run again since.
 
 .. list-table::
    :header-rows: 1

@@ -177,8 +177,9 @@ README and in the notes under ``doc/failures``.
        (the ratio's sigma over temperature 0.28% to 0.14% in the PTAT alone) and the pair 8 to 96
        emitters. The coefficient of I0 was worked through and not built (record "f0 drift,
        attempt 1").
-     - rows f0_drift_mismatch_slow_cold and f0_drift_mismatch_fast_hot (8 samples each),
-       f0_drift_mismatch, f0_drift_stretch (stretch, open)
+     - rows f0_drift_mismatch_slow_cold and f0_drift_mismatch_fast_hot (8 samples each; three
+       samples at slow_cold find no operating point at 95 C and stand open), f0_drift_mismatch,
+       f0_drift_stretch (stretch, open)
    * - E2
      - fast_hot trimmed to codes 0 to 4 and a part misses +2% once f0 at code 32 is 4.0% above
        nominal, while mismatch spread f0 at code 32 with a sigma near 2.0%.
@@ -186,10 +187,11 @@ README and in the notes under ``doc/failures``.
      - The reroute of E3 takes out the wiring's +3.0%, which centres the span on the corners:
        fast_hot trims to code 3 with 4.84% left above, slow_cold to code 54 with 4.48% left
        below. The spread of f0 at code 32 was traced by device group (HBTs, the PTAT's, DAC's and
-       conveyor's MOS devices); the PTAT pair and mirror were enlarged. The conveyor's NMOS sinks
-       and I0 mirror, the largest share now, are not enlarged yet.
-     - rows trim_span_up and trim_span_down at every corner, f0_code32_spread (10 samples at tt,
-       open), f0_trimmed_mismatch_slow_cold and f0_trimmed_mismatch_fast_hot
+       conveyor's MOS devices); the PTAT pair and mirror were enlarged, and the sigma over the tt
+       samples is 0.86%. The conveyor's NMOS sinks and I0 mirror, the largest share left, are not
+       enlarged.
+     - rows trim_span_up and trim_span_down at every corner, f0_code32_spread (10 samples at tt),
+       f0_trimmed_mismatch_slow_cold and f0_trimmed_mismatch_fast_hot
    * - E3
      - ``level``, ``z_cascode_gate``, ``bottom`` and ``mirror_gate`` ran through the east trunks
        with 70 to 108 fF each, and the extracted core's f0 at code 32 was 3.0% above the
@@ -208,7 +210,8 @@ README and in the notes under ``doc/failures``.
        gate (2u/1.5u). The pair keeps 0.261 V there, and the cascode 0.213 V at ss, 95 C and
        2.3 V, where the Z-mirror input leaves 0.467 V for both.
      - row npn_vce_least (the least VCE of the loop and cascode NPNs of the trimmed part at -40,
-       27 and 95 C, every corner and supply; open at slow_cold and 2.3 V), npn_vce_enable_rise
+       27 and 95 C, every corner and supply; open at slow_cold, 0.215 V at 2.3 V and 0.239 V at
+       2.5 V), npn_vce_enable_rise
    * - E5
      - The NMOS sinks were called a 3 x 3 common-centroid array, but ``Nz`` sat a third of a
        pitch off centre.

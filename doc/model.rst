@@ -140,9 +140,8 @@ Against the transistors
 
 Row model_f0 holds ``|f0 model / f0 circuit - 1|`` to 2% at codes 0, 32 and 63. The whole circuit,
 with the extracted core, powers up at code 32, and its .ac at each code starts from that state. f0
-is the peak of ``|H|`` from IN to OUT on both. The figures come from ``signoff sim
-signoff/argon_tone.toml model --corner CORNER --samples 0 -j 1 --out build/model_runs/model_CORNER``,
-run once at each corner for this record. A corner took 127 to 155 s on one core.
+is the peak of ``|H|`` from IN to OUT on both. The figures come from the model bench of the whole
+``signoff run signoff/argon_tone.toml`` whose results the README gives.
 
 .. list-table::
    :header-rows: 1
@@ -154,19 +153,19 @@ run once at each corner for this record. A corner took 127 to 155 s on one core.
      - Error
    * - tt, 27 C
      - 0 / 32 / 63
-     - 0.8868 / 1.2169 / 1.4634
-     - 0.8880 / 1.2186 / 1.4670
-     - +0.13% / +0.14% / +0.24%
+     - 0.8884 / 1.2220 / 1.4719
+     - 0.8896 / 1.2241 / 1.4761
+     - +0.14% / +0.17% / +0.29%
    * - slow_cold, -40 C
      - 0 / 32 / 63
-     - 0.7410 / 1.0171 / 1.2231
-     - 0.7420 / 1.0181 / 1.2258
-     - +0.14% / +0.10% / +0.22%
+     - 0.7427 / 1.0214 / 1.2302
+     - 0.7440 / 1.0230 / 1.2338
+     - +0.18% / +0.16% / +0.29%
    * - fast_hot, 95 C
      - 0 / 32 / 63
-     - 1.0816 / 1.4829 / 1.7809
-     - 1.0829 / 1.4848 / 1.7850
-     - +0.12% / +0.13% / +0.23%
+     - 1.0829 / 1.4893 / 1.7919
+     - 1.0842 / 1.4918 / 1.7967
+     - +0.12% / +0.16% / +0.27%
 
 The block runs themselves hold the whole circuit closer than that. At tt and code 32, from 0.9 to
 1.5 MHz, the conveyor's and the buffer's responses give the whole circuit's X over Y within 0.04%
@@ -200,8 +199,9 @@ and at -40, 27 and 95 C to ``doc/maps.csv``, draws ``doc/maps_f0.png`` with the 
 at the three compared codes, and runs the production trim (``argontone/trim.py``) over each map into
 ``doc/maps_trim.csv``. The maps are at each corner's own supply. The production trim takes f0 at
 code 32 and 27 C from the map, and the error and the drift are then read from the map at the
-trimmed code. The figures below are from the three runs above and are the model's, not the
-transistors'.
+trimmed code. The figures below are from the same whole run and are the model's, not the
+transistors'. ``python3 -m argontone.model_maps FOLDER DESCRIPTION`` draws them from model runs
+elsewhere than ``build/model_runs``.
 
 .. image:: maps_f0.png
 
@@ -217,25 +217,25 @@ transistors'.
      - Drift, -40 to 95 C
    * - tt
      - 2.5
-     - 1.2186
-     - 25
-     - 1.1546
-     - +0.06%
-     - 1.78% (95 C)
+     - 1.2241
+     - 24
+     - 1.1497
+     - -0.37%
+     - 1.76% (95 C)
    * - slow_cold
      - 2.3
-     - 0.9999
-     - 55
-     - 1.1526
-     - -0.12%
-     - 2.93% (95 C)
+     - 1.0043
+     - 54
+     - 1.1528
+     - -0.10%
+     - 2.92% (95 C)
    * - fast_hot
      - 2.7
-     - 1.5099
-     - 4
-     - 1.1591
-     - +0.44%
-     - 1.54% (95 C)
+     - 1.5157
+     - 3
+     - 1.1456
+     - -0.73%
+     - 1.47% (95 C)
 
 These are not the trim rows, which trim at 2.5 V on the transistors (bench ``trim``). The model's
 maps were not run at 2.5 V at slow_cold and fast_hot.
