@@ -195,32 +195,45 @@ def power_up_state(name, code, source, temp=None, vdd=None):
     return state
 
 
-# Each selection is tried first by Newton's method alone from the nodesets, with KLU. A failure
-# there takes seconds, where ngspice's gmin and source stepping took one to three minutes to give up.
-# Then each selection is tried with the stepping, with KLU and then with the default sparse solver.
-# With the stepping the analog nets go first: at slow_cold and 95 C only they converged.
-DIRECT = ("Newton alone, KLU", ".option klu gminsteps=0 srcsteps=0")
-SOLVERS = (("KLU", ".option klu"), ("sparse", ""))
+# Every net is tried first by Newton's method alone from the nodesets, with KLU, at the
+# configuration's reltol of 1e-4; a failure there takes seconds. Then with gmin and source stepping:
+# the analog nets with the sparse solver at ngspice's default reltol of 1e-3, with KLU at 1e-4, and
+# every net at 1e-3. The kit's npn13G2 card gives Newton's method a basin of a few mV above about 92 C
+# at hbt_wcs (note "No operating point of the trimmed part at ss and 95 C"), and there each of these
+# converged where the others failed, in some runs and not in others. At 85 C the two reltols gave f0
+# and gain to six digits.
+#
+# ngspice's last resort, a transient op, is refused by run(). Each attempt gives it 2 ns, so that a
+# failed attempt ends sooner; optran's first three figures stand for noopiter, gminsteps, srcsteps.
+DIRECT = ("Newton alone, KLU", ".option klu gminsteps=0 srcsteps=0", "optran 1 0 0 1n 2n 0")
+STEPPING = ("stepping, sparse, reltol 1e-3", ".option reltol=1e-3", "optran 1 1 1 1n 2n 0")
+KLU_STEPPING = ("stepping, KLU", ".option klu", "optran 1 1 1 1n 2n 0")
 EVERY_NET, ANALOG_NETS, ALL_BUT_LOGIC = SELECTIONS
-DIRECT_ATTEMPTS = tuple((selection, DIRECT) for selection in SELECTIONS)
-ATTEMPTS = DIRECT_ATTEMPTS + tuple((selection, solver) for solver in SOLVERS
-                                   for selection in (ANALOG_NETS, EVERY_NET, ALL_BUT_LOGIC))
+ATTEMPTS = ((EVERY_NET, DIRECT), (ANALOG_NETS, STEPPING), (ANALOG_NETS, KLU_STEPPING), (EVERY_NET, STEPPING))
 
 
 def run_from_state(name, state, deck_for, outputs, attempts=ATTEMPTS):
     """Run a deck whose operating point starts from a power-up state, trying each nodeset selection."""
     failures = []
-    for (label, chosen), (solver, option) in attempts:
+    for (label, chosen), (solver, option, fallback) in attempts:
         label = f"{label}, {solver}"
         nodeset = "\n".join([option] + [f".nodeset v({node})={value:.9g}"
                                          for node, value in state.items() if chosen(node)])
+        deck = deck_for(nodeset)
+        if deck.count("\n.control\n") != 1:
+            raise SimulationError(f"the deck of {name} has no single control section")
+        deck = deck.replace("\n.control\n", f"\n.control\n{fallback}\n", 1)
         started = time.monotonic()
         try:
-            return run(name, deck_for(nodeset), outputs)
+            paths = run(name, deck, outputs)
         except SimulationError as error:
             failures.append(f"{label}: {error}")
             print(f"{name}: no operating point from {label} in {time.monotonic() - started:.0f} s: {error}",
                   file=sys.stderr)
+            continue
+        if failures:
+            print(f"{name}: operating point from {label}", file=sys.stderr)
+        return paths
     raise SimulationError(f"no operating point for {name}; " + "; ".join(failures))
 
 

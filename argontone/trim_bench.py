@@ -36,9 +36,9 @@ NPN_NETS = {
 }
 VCE = re.compile(r"^vce_(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
-# From the state at code 32, 2.5 V and 27 C: every net by Newton's method alone and then with
-# ngspice's stepping, which reached -40 C in 10 to 40 s; where both fail, a power-up there
-FROM_ELSEWHERE = ((spice.EVERY_NET, spice.DIRECT), (spice.EVERY_NET, spice.SOLVERS[0]))
+# From the state at code 32, 2.5 V and 27 C: every net by Newton's method alone; where that fails, a
+# power-up there. Stepping from that state at -40 C ran for minutes before it failed.
+FROM_ELSEWHERE = ((spice.EVERY_NET, spice.DIRECT),)
 
 
 def ac_deck(name, code, vdd, temperature, nodeset):

@@ -9,8 +9,8 @@ cccii, buffer and levels. ``cccii`` was extracted from its layout as drawn then,
 self-heating on as the extraction writes it, and its bench sets a chgtol of 0.1 fC; every other block
 is simulated from its schematic.
 
-These runs were made before the PTAT pair became 1:12, VREF's bias mirrors were enlarged and the core
-was rerouted with its two-follower cascode base; the crossings have not been run again since.
+The figures are from ``make crossings`` on the tree of this landing, after the PTAT pair became 1:12,
+VREF's bias mirrors were enlarged and the core was rerouted with its two-follower cascode base.
 
 .. list-table::
    :header-rows: 1
@@ -54,14 +54,14 @@ Results
      - ss_bcs
    * - VREF, V (vref_level, 1.05 to 1.10)
      - 1.083
-     - 1.074
-     - 1.088
-     - 1.073
+     - 1.072
+     - 1.084
+     - 1.072
    * - VREF impedance at 10 MHz, Ohm (vref_impedance, 100)
-     - **133.6**
-     - 67.0
-     - **128.0**
-     - 69.9
+     - **131.2**
+     - 61.5
+     - **127.1**
+     - 64.2
    * - IDAC, uA
      - 1.134
      - 0.880
@@ -88,15 +88,20 @@ Results
      - 0.552
      - 0.430
    * - Least NPN VCE in the conveyor, V
-     - 0.276
-     - 0.181
-     - 0.393
-     - 0.263
+     - 0.297
+     - 0.229
+     - 0.442
+     - 0.240
    * - alpha at 100 kHz
      - 0.991
      - 0.999
      - 0.994
-     - 0.997
+     - 0.996
+   * - X-port phase at 1.154 MHz, deg (x_port_phase, -0.4 to 0.4, a row of the drawn core)
+     - **0.466**
+     - 0.252
+     - 0.236
+     - 0.276
    * - Buffer pole, MHz (buffer_pole, 17)
      - **12.6**
      - 29.0
@@ -123,16 +128,20 @@ Results
      - 1.0e-7
      - 3.6e-12
 
-At ss_hot the cccii bench's enable transient first stopped with a timestep too small at 2.2 us; with
-the chgtol of 0.1 fC that the whole circuit's transients use, it runs there too. Every block works at
-every crossing. Two rows are missed, both where the corner is hot and the resistors are wcs, so that
-the currents biased over rppd are lowest while the devices' gm per current is lowest too:
+Every block works at every crossing. Three rows are missed, all where the corner is hot and the
+resistors are wcs, so that the currents biased over rppd are lowest while the devices' gm per current
+is lowest too:
 
 - buffer_pole: 12.6 MHz at ss_hot and 15.6 MHz at ff_wcs against 17 MHz. The follower runs in weak
   inversion, so its gm is its current over n VT and falls with heat; the pole would need about 35%
   more follower current at ss_hot.
-- vref_impedance: 133.6 and 128.0 Ohm against 100 Ohm. The follower loop's shunt and its gain fall
+- vref_impedance: 131.2 and 127.1 Ohm against 100 Ohm. The follower loop's shunt and its gain fall
   the same way.
+- x_port_phase: 0.466 deg at ss_hot against 0.4 deg, on the drawn core. The loop's lag grows as its
+  NPNs' gm falls with I0 at wcs and with heat; the row's limit was set from the schematic's margin at
+  the specification's corners, where the drawn core gives 0.18 to 0.35 deg.
 
-Both need more supply current, and supply_current has about 1.6 uA of room at tt, so neither is
-mended. Both misses are listed in ``signoff/pending``.
+The first two need more supply current, and supply_current has about 1.3 uA of room at code 63, so
+neither is mended; the third would need the loop's lag taken out of the core. All three misses are
+listed in ``signoff/pending``. The least NPN VCE of the conveyor bench at ff_cold (0.229 V) and
+ss_bcs (0.240 V) is the pull-up pair at -40 C and 2.3 V, the case of row npn_vce_least at slow_cold.

@@ -100,7 +100,7 @@ and 95 C.
 Results
 -------
 
-Every figure below comes from the whole ``signoff run signoff/argon_tone.toml`` that ``.ci/run`` made from a clean clone of commit 7ffdde5, whose spec check passed 36 of 44 items; the other eight stand in ``signoff/pending`` with their reasons. "Extracted" means the whole
+Every figure below comes from one whole ``signoff run signoff/argon_tone.toml`` of this landing's tree, whose spec check passed 40 of 44 items; the other four stand in ``signoff/pending`` with their reasons. "Extracted" means the whole
 circuit with ``cccii`` extracted from its layout and every other block from its schematic; "model"
 means the Verilog-A model fitted in the same run.
 
@@ -125,17 +125,17 @@ means the Verilog-A model fitted in the same run.
      - extracted, bench ``trim``
    * - f0 after the trim, at 2.3 / 2.5 / 2.7 V (f0_trimmed, ±2%)
      - +0.32 / +0.30 / +0.22%
-     - -0.26 / -0.10% / not measured
+     - -0.26 / -0.10 / -0.09%
      - -0.60 / -0.69 / -0.83%
      - extracted, bench ``trim``
    * - Drift, -40 to 95 C, at 2.3 / 2.5 / 2.7 V (f0_drift, 3%)
      - 1.86 / 1.80 / 1.72%
-     - 2.59 / 2.19% / not measured
+     - 2.59 / 2.19 / 2.12%
      - 1.62 / 1.54 / 1.49%
      - extracted, bench ``trim``
    * - Gain at f0 after the trim, -40 to 95 C (gain_f0, 0.50 to 0.75)
      - 0.638 to 0.650
-     - 0.701 to 0.720
+     - 0.701 to 0.721
      - 0.545 to 0.552
      - extracted, bench ``trim``
    * - Gain of a 50 mVpp tone at code 32 (main, 0.50 to 0.75)
@@ -181,10 +181,11 @@ means the Verilog-A model fitted in the same run.
 
 With mismatch, over 10 samples at tt and 8 at each extreme corner: f0 after the trim -0.51 to +0.39%
 at tt and -0.68 to +0.62% at fast_hot, drift 1.47 to 2.09% at tt and 1.08 to 1.83% at fast_hot, and
-the sigma of f0 at code 32 over the tt samples 0.86% of its mean. At slow_cold five of the eight
-samples ran to the end (drift 2.36 to 2.81%, f0 after the trim -0.38 to -0.25%). The trimmed part at
-slow_cold and 2.7 V, and three samples at slow_cold and 2.3 V, found no operating point at 95 C, so
-those figures are missing; ``signoff/pending`` holds them with the other open items.
+the sigma of f0 at code 32 over the tt samples 0.86% of its mean. At slow_cold four of the eight
+samples ran to the end (drift 2.36 to 2.81%, f0 after the trim -0.38 to -0.24%). The other four
+found no operating point at 95 C, where the kit's npn13G2 card at wcs leaves ngspice's Newton method
+a basin of a few millivolts, so their figures are missing; ``signoff/pending`` holds them with the
+other open items.
 
 f0 against code
 ---------------
@@ -204,7 +205,7 @@ Drift
 
 f0 of the trimmed part at -40, 27 and 95 C against its value at 27 C, at each corner's own supply
 (bench ``trim``, extracted). The rppd's +170 ppm/K alone moves f0 by about -170 ppm/K; the rest comes
-from the transistors. The attempt to cancel it is recorded in ``doc/attempts/f0_drift_stretch_1.rst``.
+from the transistors. The attempt to cancel it is the record "f0 drift, attempt 1" in ``doc/attempts/``.
 
 Response
 --------
@@ -229,7 +230,7 @@ The production trim measures f0 once, at code 32, 2.5 V and 27 C, and returns th
 f0(32) sqrt((36 + code) / 68) lies nearest 1.154 MHz (``argontone.trim.production_code``). For
 example, at tt the part measures 1.2220 MHz at code 32. The law predicts 1.1479 MHz (-0.53%) at
 code 24 and 1.1574 MHz (+0.29%) at code 25, so the trim returns 25. Measured at code 25, 2.5 V and
-27 C, f0 is then 0.30% above 1.154 MHz (bench ``trim``, extracted, the whole ``signoff run signoff/argon_tone.toml`` that ``.ci/run`` made from a clean clone of commit 7ffdde5). The law's own error
+27 C, f0 is then 0.30% above 1.154 MHz (bench ``trim``, extracted, the whole ``signoff run signoff/argon_tone.toml`` of this landing). The law's own error
 and half a step, at most 0.7% near the top of the span, make up the rest of the ±2% of row
 f0_trimmed.
 

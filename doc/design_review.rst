@@ -177,9 +177,10 @@ README and in the notes under ``doc/failures``.
        (the ratio's sigma over temperature 0.28% to 0.14% in the PTAT alone) and the pair 8 to 96
        emitters. The coefficient of I0 was worked through and not built (record "f0 drift,
        attempt 1").
-     - rows f0_drift_mismatch_slow_cold and f0_drift_mismatch_fast_hot (8 samples each; three
-       samples at slow_cold find no operating point at 95 C and stand open), f0_drift_mismatch,
-       f0_drift_stretch (stretch, open)
+     - rows f0_drift_mismatch_slow_cold and f0_drift_mismatch_fast_hot (8 samples each; four
+       samples at slow_cold find no operating point at 95 C, where the kit's npn13G2 card leaves
+       Newton's method a basin of a few mV, and stand open), f0_drift_mismatch, f0_drift_stretch
+       (stretch, open)
    * - E2
      - fast_hot trimmed to codes 0 to 4 and a part misses +2% once f0 at code 32 is 4.0% above
        nominal, while mismatch spread f0 at code 32 with a sigma near 2.0%.
@@ -208,7 +209,9 @@ README and in the notes under ``doc/failures``.
      - medium
      - The cascode's base is the lower of a follower from X (1u/4u) and one from the Z-mirror
        gate (2u/1.5u). The pair keeps 0.261 V there, and the cascode 0.213 V at ss, 95 C and
-       2.3 V, where the Z-mirror input leaves 0.467 V for both.
+       2.3 V, where the Z-mirror input leaves 0.467 V for both. Three recorded attempts ("Least NPN
+       VCE, attempt 1" to "attempt 3"): the Z-mirror sizes reach 0.275 V on the schematic but take
+       row npn_vce 2.4 mV over its limit at fast_hot, and are not drawn.
      - row npn_vce_least (the least VCE of the loop and cascode NPNs of the trimmed part at -40,
        27 and 95 C, every corner and supply; open at slow_cold, 0.215 V at 2.3 V and 0.239 V at
        2.5 V), npn_vce_enable_rise

@@ -24,23 +24,21 @@ process corners, so at tt Rx equals R1 near code 25, not at code 32 (datasheet, 
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/argon_tone.toml`, run by `.ci/run` from a
-clean clone of commit 7ffdde5 on this machine (8 cores): tt (2.5 V, 27 C), slow_cold (ss, 2.3 V,
--40 C, wcs passives and HBTs) and fast_hot (ff, 2.7 V, 95 C, bcs), with every mismatch sample. Its
-spec check took 51 minutes and passed 36 of 44 items. The commits after that run change the
-documents, the pending list, the model maps' header line and two decks' title lines, and no circuit
-or bench figure. Every whole-circuit row simulates `cccii` extracted from its layout and the other
-blocks from their schematics, which signoff labels "on the schematic".
+The figures below come from one whole `signoff run signoff/argon_tone.toml` of this landing's tree on
+this machine (8 cores): tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, -40 C, wcs passives and HBTs) and
+fast_hot (ff, 2.7 V, 95 C, bcs), with every mismatch sample. Its spec check took 51 minutes and
+passed 40 of 44 items. Every whole-circuit row simulates `cccii` extracted from its layout and the
+other blocks from their schematics, which signoff labels "on the schematic".
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | main_tt, main: gain of the whole-circuit tone at code 32 | 0.50 to 0.75 | 0.638 to 0.658 | met |
-| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.83% to +0.32% | met where measured; slow_cold at 2.7 V unmeasured |
-| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.49% to 2.59% (slow_cold, 2.3 V) | met where measured; slow_cold at 2.7 V unmeasured |
-| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.545 to 0.720 | met where measured; slow_cold at 2.7 V unmeasured |
+| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.83% to +0.32% | met |
+| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.49% to 2.59% (slow_cold, 2.3 V) | met |
+| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.545 to 0.721 | met |
 | f0_trimmed_mismatch, f0_drift_mismatch: 10 samples at tt | ±2%, 3% | -0.51% to +0.39%, 1.47% to 2.09% | met |
 | f0_trimmed_mismatch_fast_hot, f0_drift_mismatch_fast_hot: 8 samples | ±2%, 3% | -0.68% to +0.62%, 1.08% to 1.83% | met |
-| f0_trimmed_mismatch_slow_cold, f0_drift_mismatch_slow_cold: 8 samples | ±2%, 3% | -0.38% to -0.25%, 2.36% to 2.81% in 5 samples | 3 samples unmeasured |
+| f0_trimmed_mismatch_slow_cold, f0_drift_mismatch_slow_cold: 8 samples | ±2%, 3% | -0.38% to -0.24%, 2.36% to 2.81% in 4 samples | 4 samples unmeasured |
 | f0_code32_spread: sigma/mean of f0 at code 32, 10 samples at tt | 1.0% | 0.86% | met |
 | trim_span_up, trim_span_down: f0 at code 32 may move before the ideal code leaves 0 to 63 | 3% | 4.84% (fast_hot), 4.48% (slow_cold) | met |
 | trim_low, trim_high: f0 at codes 0 and 63 over code 32 | 0.78, 1.18 | 0.7271, 1.2031 to 1.2045 | met |
@@ -49,8 +47,8 @@ blocks from their schematics, which signoff labels "on the schematic".
 | startup, i0_vddd_off | 1%, 10 nA | 0.145%, 0.0001 nA | met |
 | supply_current: codes 32 and 63, tt | 100 uA | 88.8 and 98.7 uA | met |
 | npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.448, 1.447 (fast_hot), 0.670 V | met |
-| npn_vce_least: loop and cascode NPNs of the trimmed part | 0.25 V | 0.215 V (slow_cold, 2.3 V, 95 C) | unmet at slow_cold |
-| z_mirror_vsd: Z-mirror input of the trimmed part | 0.30 V | 0.323 V (fast_hot, -40 C) | met where measured |
+| npn_vce_least: loop and cascode NPNs of the trimmed part | 0.25 V | 0.215 V (slow_cold, 2.3 V, 95 C) | unmet at slow_cold, three recorded attempts |
+| z_mirror_vsd: Z-mirror input of the trimmed part | 0.30 V | 0.323 V (fast_hot, -40 C) | met |
 | stability, loop_phase_margin | 20%, 50 deg | 14.2%, 55.1 deg (fast_hot) | met |
 | vref_level, vref_level_mismatch_slow_cold (8 samples) | 1.05 to 1.10 V | 1.074 to 1.079 V, 1.069 to 1.091 V | met |
 | vref_impedance | 100 Ohm | 101.8 Ohm (slow_cold) | missed, three recorded attempts |
@@ -62,11 +60,12 @@ blocks from their schematics, which signoff labels "on the schematic".
 | thd, f0_drift_stretch (stretch) | 1%, 1.5% | 4.27% to 5.00%, up to 2.59% | unmet |
 
 The three planted faults (the PTAT pair left at 1:8, the DAC's bits one unit short, and the enable
-replicated five times in the RTL) are caught in the same run (faults, 3 of 3). That run ended in
-SIGNOFF FAIL, because its pending list did not yet hold the rows below, and so `make test` did not
-go on to `signoff/cccii.toml`. At slow_cold and 2.7 V, and in three of the eight mismatch samples at slow_cold and 2.3 V,
-the trimmed part finds no operating point at 95 C, so those rows stand unmeasured; every open item,
-with its reason, is in `signoff/pending`, which CI prints.
+replicated five times in the RTL) are caught in the same run (faults, 3 of 3). In four of the eight
+mismatch samples at slow_cold the trimmed part finds no operating point at 95 C: above about 92 C
+the kit's npn13G2 card at wcs leaves ngspice's Newton method a basin of a few millivolts (the note
+"No operating point of the trimmed part at ss and 95 C"). Those four samples run 17 to 23 minutes
+each, most of it in failing attempts, and they set the length of the run. Every open item, with its
+reason, is in `signoff/pending`, which CI prints.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, f0 against code at
 each corner, drift over temperature, noise, area and the production trim.
@@ -156,7 +155,7 @@ drawing gave 3.0% (1.2479 against 1.2119 MHz), mostly from `level` (87 fF, now 2
 | Headroom of the conveyor: node voltages and every NPN's VCE at slow_cold and fast_hot | `doc/headroom.rst` |
 | Crossings: each block at four corners beyond the specification's | `doc/crossings.rst` |
 | Distortion at f0: the analysis of the stretch THD row | `doc/thd.rst` |
-| Recorded attempts on rows vref_impedance and f0_drift_stretch | `doc/attempts/` |
+| Recorded attempts on rows vref_impedance, npn_vce_least and f0_drift_stretch | `doc/attempts/` |
 | Design failures, each with its cause and fix | `doc/failures/` |
 
 ## Using it
@@ -189,12 +188,15 @@ The whole circuit has no operating point that ngspice finds reliably from zero (
 the VDDD detector and the self-biased references all have more than one state), so every
 whole-circuit run starts from a power-up: both supplies ramp from 0 V with every node at 0 V.
 The .ac benches then solve their operating point from the node voltages 30 us after that power-up,
-given as nodesets: every net, then the analog nets alone, then all but the logic, first by Newton's
-method alone and then with ngspice's gmin and source stepping (KLU, then the default solver), until
-one converges. A state moves to another trim code by taking each bit's nets from a bit that was set
+given as nodesets: every net by Newton's method alone at the configuration's reltol of 1e-4, then
+with ngspice's gmin and source stepping the analog nets alone (the default solver at ngspice's
+default reltol of 1e-3, then KLU at 1e-4) and every net at 1e-3, until one converges. Above about
+92 C the kit's npn13G2 card at wcs leaves Newton's method a basin of a few millivolts, so at ss and
+95 C some parts find no operating point at all (the note "No operating point of the trimmed part at
+ss and 95 C" in `doc/failures/`). A state moves to another trim code by taking each bit's nets from a bit that was set
 alike, so the sweep and the trimmed part start from one power-up at code 32; the trimmed part at
--40 and 95 C starts from the state at 27 C, and powers up there only where that finds no operating
-point. A run whose operating point falls back to ngspice's transient op fails. The transients from
+-40 and 95 C starts from the state at 27 C by Newton's method alone, and powers up there where that
+finds no operating point. A run whose operating point falls back to ngspice's transient op fails. The transients from
 power-up use `chgtol=1e-16`, because many nets hold less charge than the default tolerance; a
 power-up that still stops with a timestep too small is run once more with VDD ramping over 20 us.
 Every whole-circuit deck first sets the kit's default for the npn13G2 to `selft=0` (`alterparam`
