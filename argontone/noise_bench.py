@@ -20,8 +20,8 @@ RESISTANCE = re.compile(r"^resistance\s*=\s*(\S+)", re.MULTILINE)
 
 # KLU breaks .noise, so these operating points use the default sparse solver alone.
 ATTEMPTS = tuple((selection, solver) for solver in (("Newton alone, sparse", ".option gminsteps=0 srcsteps=0",
-                                                     "optran 1 0 0 1n 2n 0"),
-                                                    ("sparse", "", "optran 1 1 1 1n 2n 0"))
+                                                     spice.SHORT_TRANSIENT_OP),
+                                                    ("sparse", "", spice.SHORT_TRANSIENT_OP_STEPPING))
                  for selection in (spice.EVERY_NET, spice.ANALOG_NETS, spice.ALL_BUT_LOGIC))
 
 

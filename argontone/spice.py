@@ -205,9 +205,11 @@ def power_up_state(name, code, source, temp=None, vdd=None):
 #
 # ngspice's last resort, a transient op, is refused by run(). Each attempt gives it 2 ns, so that a
 # failed attempt ends sooner; optran's first three figures stand for noopiter, gminsteps, srcsteps.
-DIRECT = ("Newton alone, KLU", ".option klu gminsteps=0 srcsteps=0", "optran 1 0 0 1n 2n 0")
-STEPPING = ("stepping, sparse, reltol 1e-3", ".option reltol=1e-3", "optran 1 1 1 1n 2n 0")
-KLU_STEPPING = ("stepping, KLU", ".option klu", "optran 1 1 1 1n 2n 0")
+SHORT_TRANSIENT_OP = "optran 1 0 0 1n 2n 0"
+SHORT_TRANSIENT_OP_STEPPING = "optran 1 1 1 1n 2n 0"
+DIRECT = ("Newton alone, KLU", ".option klu gminsteps=0 srcsteps=0", SHORT_TRANSIENT_OP)
+STEPPING = ("stepping, sparse, reltol 1e-3", ".option reltol=1e-3", SHORT_TRANSIENT_OP_STEPPING)
+KLU_STEPPING = ("stepping, KLU", ".option klu", SHORT_TRANSIENT_OP_STEPPING)
 EVERY_NET, ANALOG_NETS, ALL_BUT_LOGIC = SELECTIONS
 ATTEMPTS = ((EVERY_NET, DIRECT), (ANALOG_NETS, STEPPING), (ANALOG_NETS, KLU_STEPPING), (EVERY_NET, STEPPING))
 
