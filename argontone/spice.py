@@ -179,17 +179,22 @@ def power_up_state(name, code, source, temp=None, vdd=None):
     # enables while VDD is still rising; it then settles for 20 us as well.
     path = run_again_if_stopped(f"{name}_power_up", deck(RAMP_SUPPLY, 30e-6), deck(RAMP_SUPPLY_SLOW, 40e-6),
                                 [f"{name}_settled.txt"], "with a 20 us VDD ramp")[0]
+    return last_state(path)
+
+
+def last_state(path):
+    """Node voltages at the last point of a `wrdata ... all` table, without the devices' inner nodes."""
     with path.open() as table:
         names = table.readline().split()
         last = None
         for last in table:
             pass
     if last is None:
-        raise SimulationError(f"{path.name} holds no time point")
+        raise SimulationError(f"{path.name} holds no point")
     values = last.split()
     if len(values) != len(names):
         raise SimulationError(f"{path.name}: {len(names)} names but {len(values)} values")
-    state = {node: float(value) for node, value in zip(names, values) if node != "time" and "#" not in node}
+    state = {node: float(value) for node, value in zip(names[1:], values[1:]) if "#" not in node}
     if "xdut.x" not in state:
         raise SimulationError(f"{path.name} holds no voltage of the IP's nodes")
     return state

@@ -6,8 +6,9 @@ at code 32 may move up or down before the ideal code leaves 0 to 63, from f0 at 
 
 The part powers up once, at code 32, 2.5 V and 27 C. The trimmed part's operating points start from
 that state with the trimmed code's logic: the part as trimmed, and then taken to the row's supply
-and to each temperature. Where that finds no operating point, the part powers up at that code,
-supply and temperature and its operating point starts from there.
+and to each temperature, to -40 C through a .dc sweep of the temperature. Where that finds no
+operating point, the part powers up at that code, supply and temperature and its operating point
+starts from there.
 """
 
 import os
@@ -40,6 +41,17 @@ VCE = re.compile(r"^vce_(\w+)\s*=\s*(\S+)", re.MULTILINE)
 # power-up there. Stepping from that state at -40 C ran for minutes before it failed.
 FROM_ELSEWHERE = ((spice.EVERY_NET, spice.DIRECT),)
 
+# At -40 C that first try failed in all 38 trimmed parts of the whole run of d679796, after 5 to
+# 212 s. There the state is first taken from 27 to -40 C by a .dc sweep of the temperature in 1 C
+# steps, which takes about 10 s where a power-up takes 30 to 40.
+SWEPT_TO = (-40,)
+SWEEP_STEP = 1.0
+
+# The .ac keeps its operating point as plot op1, where the VSD and VCE are read. An op of its own
+# before the .ac was solved again by the .ac, which doubled the time of every attempt; at ss and
+# 95 C each solve takes about 45 s of gmin stepping.
+KEEP_OPERATING_POINT = ".option keepopinfo"
+
 
 def ac_deck(name, code, vdd, temperature, nodeset):
     """IN to OUT, and the Z-mirror input's VSD and the NPNs' VCE at the same operating point."""
@@ -51,13 +63,14 @@ def ac_deck(name, code, vdd, temperature, nodeset):
         spice.header(temp=temperature, vdd=vdd),
         spice.circuit(code, SOURCE),
         nodeset,
-        spice.control("op",
+        KEEP_OPERATING_POINT,
+        spice.control(SWEEP,
+                      "let h = v(out)/v(in)",
+                      f"wrdata {name}.txt h",
+                      "setplot op1",
                       f"let z_input_vsd = v(vdd) - v({MIRROR_INPUT})",
                       "print z_input_vsd",
-                      *vce,
-                      SWEEP,
-                      "let h = v(out)/v(in)",
-                      f"wrdata {name}.txt h"),
+                      *vce),
     ])
 
 
@@ -76,6 +89,23 @@ def figures(name, path):
     return result
 
 
+def swept_state(name, code, vdd, temperature, state):
+    """Node voltages at a temperature, by a .dc sweep of the temperature from 27 C that starts from a state."""
+    nodeset = "\n".join([spice.DIRECT[1]] + [f".nodeset v({node})={value:.9g}" for node, value in state.items()])
+    step = SWEEP_STEP if temperature > TRIM_TEMP else -SWEEP_STEP
+    deck = "\n".join([
+        f"* argon_tone {name}, temperature sweep",
+        spice.header(temp=TRIM_TEMP, vdd=vdd),
+        spice.circuit(code, SOURCE),
+        nodeset,
+        spice.control("set wr_vecnames",
+                      "set wr_singlescale",
+                      f"dc temp {TRIM_TEMP} {temperature} {step:g}",
+                      f"wrdata {name}_sweep.txt all"),
+    ])
+    return spice.last_state(spice.run(f"{name}_sweep", deck, [f"{name}_sweep.txt"])[0])
+
+
 def response(name, code, vdd, temperature, state=None, state_code=None):
     """IN to OUT around the operating point reached from a given state, or from a power-up there."""
     def deck(nodeset):
@@ -84,6 +114,8 @@ def response(name, code, vdd, temperature, state=None, state_code=None):
     if state is not None:
         try:
             moved = spice.state_at_code(state, state_code, code)
+            if temperature in SWEPT_TO:
+                moved = swept_state(name, code, vdd, temperature, moved)
             path = spice.run_from_state(name, moved, deck, [f"{name}.txt"], FROM_ELSEWHERE)[0]
             return figures(name, path)
         except spice.SimulationError:

@@ -29,7 +29,10 @@ FIRST, SECOND, END = 30e-6, 50e-6, 75e-6
 # which got through there. Its first log is kept.
 OPTIONS = spice.CHARGE_TOLERANCE
 RETRY_OPTIONS = f"{spice.CHARGE_TOLERANCE} trtol=3"
-RUN = f"tran 5n {END:.6g} 0 5n uic"
+# The step is left to ngspice's error control up to 20 ns. Against a 5 ns limit, in the whole runs
+# of d679796 and of this landing, no peak moved by more than 0.6 mV, and the bench took under half
+# the time.
+RUN = f"tran 5n {END:.6g} 0 20n uic"
 
 # run: (logic supply, EN control, events as (name, start, end, starts with C2 discharged))
 RUNS = {

@@ -100,7 +100,7 @@ and 95 C.
 Results
 -------
 
-Every figure below comes from one whole ``signoff run signoff/argon_tone.toml`` of this landing's tree, whose spec check passed 40 of 44 items; the other four stand in ``signoff/pending`` with their reasons. "Extracted" means the whole
+Every figure below comes from one whole ``signoff run signoff/argon_tone.toml`` of this landing's tree, whose spec check passed 41 of 45 items; the other four stand in ``signoff/pending`` with their reasons. "Extracted" means the whole
 circuit with ``cccii`` extracted from its layout and every other block from its schematic; "model"
 means the Verilog-A model fitted in the same run.
 
@@ -159,8 +159,8 @@ means the Verilog-A model fitted in the same run.
      - not a row
      - extracted, bench ``idle``
    * - Largest NPN VCE, all events (npn_vce, 1.5 V)
-     - 1.343 V
-     - 1.311 V
+     - 1.345 V
+     - 1.314 V
      - 1.448 V
      - extracted, bench ``vce``
    * - VREF (vref_level, 1.05 to 1.10 V)

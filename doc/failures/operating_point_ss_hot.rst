@@ -50,7 +50,7 @@ trim --corner slow_cold --samples 8``), the eleven trimmed parts (the nominal on
 stepping in two, from the analog-net stepping in four, and not at all in five: samples 1, 2, 4 and
 7, and the nominal part at 2.5 V. In the whole run of 7ffdde5, KLU stepping at 1e-4 from the analog
 nets had converged three parts, among them the nominal one at 2.5 V. Hence the order above. In the
-whole run of this landing, with that order, the analog-net stepping at 1e-3 converged the nominal
+whole run of 7b92271, with that order, the analog-net stepping at 1e-3 converged the nominal
 part at 2.3 and 2.7 V and samples 5, 6 and 8 at 95 C, the KLU stepping the nominal part at 2.5 V,
 and the every-net stepping sample 3; mismatch samples 1, 2, 4 and 7 at slow_cold failed every
 attempt, and took 17 to 23 minutes each. At slow_cold, 2.7 V and 85 C, where both reltols converge,
@@ -67,6 +67,81 @@ of the temperature from 27 C (36 s), and every attempt from that exact solution 
 Newton's method, gmin stepping at a reltol of 1e-3 with 100 steps, and source stepping with 100
 steps; so did stepping from no nodesets, and from nodesets on every net but the PTAT's, on the PTAT
 alone, or on every net but the core's. The rows that such a sample measures stay unmeasured there.
+
+The same was run again on the core as landed, in a scratch folder: for sample 1 at slow_cold and
+2.3 V, a ``.dc`` sweep of the temperature from 27 to 95 C in 1 C steps, by Newton's method alone
+with KLU, converged at every step in 15 s. From that solution, with nodesets on all 4402 of its
+nodes, the devices' internal nodes among them, Newton's method at 95 C failed with KLU and with the
+sparse solver, and ngspice's transient op from it (100 ns and 2 us) stopped with a timestep too
+small. The sweep's continuation reaches the point, but the ``.ac`` solves its operating point anew.
+
+Each attempt used to solve the operating point twice: its deck ran an ``op`` of its own, to print
+the VSD and VCE, and the ``.ac`` then solved it again. On the deck of mismatch sample 5 at
+slow_cold, 2.3 V and 95 C, timed in a scratch folder, each solve took about 47 s: Newton's method
+4 s, dynamic gmin stepping 8 s until it failed, and the true gmin stepping that follows it 35 s. The
+trim bench's decks now set ngspice's ``keepopinfo``, which keeps the ``.ac``'s operating point as a
+plot, and read the VSD and VCE there. On that deck the VSD, the VCE and the response came out the
+same to every digit printed, in one solve (48 s against 95 s), and every attempt, failed or not,
+takes half the time it took. In the whole run of this landing, with the rows of those samples
+listed first among the project's rows so that they start sooner, samples 1, 2, 4 and 7 at slow_cold
+failed every attempt again, in about 8 minutes each against 17 to 23, and the other figures came
+out as before; the spec check took 1348 s, against 2669 s in a whole run of d679796 on this machine
+with other simulations beside it.
+
+With the Z-mirror sizes of the record "Least NPN VCE, attempt 4" the basins moved. In a trim run at
+slow_cold of that core with the order above and abstol 1e-10 (below) tried second (``signoff sim
+signoff/argon_tone.toml trim --corner slow_cold --samples 8``), the nominal part at 2.7 V and
+mismatch samples 1 to 4 failed every attempt at 95 C.
+
+Each of the following was then run on the decks of those failures and of the same failures with a
+5u/2u mirror in place of 5.5u/2u, with ngspice in a scratch folder (parts named as in the trim run;
+runs stopped unfinished are left out):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (sparse solver, gmin and source stepping)
+     - Converged
+     - Failed
+   * - Newton's current test (abstol) at 1e-10 A
+     - nominal part at 2.7 V (5u)
+     - samples 2 and 7 (5u)
+   * - junction gmin 1e-10 S
+     - sample 1 (5u)
+     - sample 2 and the nominal part at 2.7 V (5u); the nominal part at 2.7 V (5.5u), also with KLU
+       and with reltol 1e-3
+   * - junction gmin 1e-11 S, with KLU and without
+     - none
+     - samples 1 and 2 and the nominal part at 2.7 V (5u); the nominal part at 2.7 V (5.5u)
+   * - junction gmin 1e-9 S; rshunt 1e12 Ohm
+     - none
+     - sample 1 (5u)
+   * - reltol 2e-3
+     - the nominal part at 2.7 V (5.5u)
+     - samples 1, 2 and 4 (5.5u)
+   * - reltol 5e-3
+     - none
+     - samples 1, 2 and 3 (5.5u)
+
+On the nominal part at 2.3 V and 95 C (5u), gmin 1e-10 S moves f0 by +0.025% and is not used, while
+abstol 1e-10 and reltol 2e-3 and 5e-3 give the f0, gain, VSD and VCE of reltol 1e-3 to seven digits
+(1.125486 MHz, 0.7032373). With both in the order, abstol 1e-10 from every net second and reltol
+2e-3 from every net last, the whole run of that core converged its nominal parts and samples 5 to 8,
+while samples 1 to 4 ran past signoff's 30 minutes for a bench command. The landed benches keep the
+order above, since the landed core converges its nominal parts with it and two more failing
+attempts would lengthen the run.
+
+Two ways round the operating point were dropped. ngspice's transient op given 30 us with a 5 us ramp
+(``optran 1 0 0 10n 30u 5u``), run on sample 1 (5u), ended in a state where the part had not started
+(gain 2e-5), since it ramps every source together. A transient that measures the response with
+small tones after the power-up would avoid the operating point, but the band's Q is 0.45, so |H|
+falls by only 4e-5 at 1% from f0, and locating the peak to 0.1% needs the response to about 1e-6.
+It was run once, in a scratch folder, on sample 1 at slow_cold and 27 C, where the .ac converges:
+nine tones of 0.5 mV from 0.65 to 1.85 MHz, from 25 us after a power-up, read over 30 to 50 us by
+a fit that took out the output's drift. |H| came out 0.16 to 0.73% above the .ac's, the error
+falling with frequency, which by its slope would move the peak by about 0.6%: the output was still
+settling by 0.2 mV there. A 5 ns step limit moved the phases by 0.01 to 0.04 deg against 2 ns, and
+the runs took 5 and 7 minutes. The method was dropped.
 
 What was tried before the cause was found, each in a copy of the tree: the PTAT pair back at 4
 against 32 emitters, the single follower at the pull-up cascode's base, and a .dc sweep of the

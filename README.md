@@ -24,11 +24,12 @@ process corners, so at tt Rx equals R1 near code 25, not at code 32 (datasheet, 
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/argon_tone.toml` of this landing's tree on
-this machine (8 cores): tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, -40 C, wcs passives and HBTs) and
-fast_hot (ff, 2.7 V, 95 C, bcs), with every mismatch sample. Its spec check took 51 minutes and
-passed 40 of 44 items. Every whole-circuit row simulates `cccii` extracted from its layout and the
-other blocks from their schematics, which signoff labels "on the schematic".
+The figures below come from one whole `signoff run signoff/argon_tone.toml` of this landing's tree
+on this machine (8 cores): tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, -40 C, wcs passives and HBTs) and
+fast_hot (ff, 2.7 V, 95 C, bcs), with every mismatch sample. The run took 26 minutes; its spec check
+took 22 minutes (1348 s) and passed 41 of 45 items. Every whole-circuit row simulates `cccii`
+extracted from its layout and the other blocks from their schematics, which signoff labels "on the
+schematic".
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -44,10 +45,11 @@ other blocks from their schematics, which signoff labels "on the schematic".
 | trim_low, trim_high: f0 at codes 0 and 63 over code 32 | 0.78, 1.18 | 0.7271, 1.2031 to 1.2045 | met |
 | trim_monotonic, trim_step: steps between adjacent codes | 0%, 1.5% | 0.496% to 1.388% | met |
 | dac_dnl: 30 mismatch samples at tt | 0.5 LSB | 0.287 LSB | met |
+| dac_dnl_corners: DNL without mismatch at every corner | 0.5 LSB | 0.0004 LSB | met |
 | startup, i0_vddd_off | 1%, 10 nA | 0.145%, 0.0001 nA | met |
 | supply_current: codes 32 and 63, tt | 100 uA | 88.8 and 98.7 uA | met |
-| npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.448, 1.447 (fast_hot), 0.670 V | met |
-| npn_vce_least: loop and cascode NPNs of the trimmed part | 0.25 V | 0.215 V (slow_cold, 2.3 V, 95 C) | unmet at slow_cold, three recorded attempts |
+| npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.4476, 1.4465 (fast_hot), 0.670 V | met |
+| npn_vce_least: loop and cascode NPNs of the trimmed part | 0.25 V | 0.215 V (slow_cold, 2.3 V, 95 C) | unmet at slow_cold, four recorded attempts |
 | z_mirror_vsd: Z-mirror input of the trimmed part | 0.30 V | 0.323 V (fast_hot, -40 C) | met |
 | stability, loop_phase_margin | 20%, 50 deg | 14.2%, 55.1 deg (fast_hot) | met |
 | vref_level, vref_level_mismatch_slow_cold (8 samples) | 1.05 to 1.10 V | 1.074 to 1.079 V, 1.069 to 1.091 V | met |
@@ -60,12 +62,12 @@ other blocks from their schematics, which signoff labels "on the schematic".
 | thd, f0_drift_stretch (stretch) | 1%, 1.5% | 4.27% to 5.00%, up to 2.59% | unmet |
 
 The three planted faults (the PTAT pair left at 1:8, the DAC's bits one unit short, and the enable
-replicated five times in the RTL) are caught in the same run (faults, 3 of 3). In four of the eight
-mismatch samples at slow_cold the trimmed part finds no operating point at 95 C: above about 92 C
-the kit's npn13G2 card at wcs leaves ngspice's Newton method a basin of a few millivolts (the note
-"No operating point of the trimmed part at ss and 95 C"). Those four samples run 17 to 23 minutes
-each, most of it in failing attempts, and they set the length of the run. Every open item, with its
-reason, is in `signoff/pending`, which CI prints.
+replicated five times in the RTL) are caught in the same run (faults, 3 of 3), by rows vref_level,
+dac_dnl_corners and ctrl_bench. In four of the eight mismatch samples at slow_cold the trimmed part
+finds no operating point at 95 C: above about 92 C the kit's npn13G2 card at wcs leaves ngspice's
+Newton method a basin of a few millivolts (the note "No operating point of the trimmed part at ss
+and 95 C"). Those four samples ran about 8 minutes each, most of it in failing attempts, and they
+end the spec check. Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, f0 against code at
 each corner, drift over temperature, noise, area and the production trim.
@@ -195,8 +197,10 @@ default reltol of 1e-3, then KLU at 1e-4) and every net at 1e-3, until one conve
 95 C some parts find no operating point at all (the note "No operating point of the trimmed part at
 ss and 95 C" in `doc/failures/`). A state moves to another trim code by taking each bit's nets from a bit that was set
 alike, so the sweep and the trimmed part start from one power-up at code 32; the trimmed part at
--40 and 95 C starts from the state at 27 C by Newton's method alone, and powers up there where that
-finds no operating point. A run whose operating point falls back to ngspice's transient op fails. The transients from
+95 C starts from the state at 27 C by Newton's method alone, at -40 C from the end of a .dc sweep of
+the temperature from 27 C, and powers up there where that finds no operating point. The trim bench
+reads the VSD and VCE from the operating point that its .ac keeps (`keepopinfo`), so each attempt
+solves it once. A run whose operating point falls back to ngspice's transient op fails. The transients from
 power-up use `chgtol=1e-16`, because many nets hold less charge than the default tolerance; a
 power-up that still stops with a timestep too small is run once more with VDD ramping over 20 us.
 Every whole-circuit deck first sets the kit's default for the npn13G2 to `selft=0` (`alterparam`
@@ -207,7 +211,7 @@ and `reset`), as the schematic has it: the extracted core writes its npn13G2 wit
 | `tone` | deck `bench/tone.sp`, transient with `argontone.post tone` | gain | main_tt, main |
 | `trim` | command `argontone.trim_bench` | f0_code32_hz, f0_error_pct, gain, drift_pct, z_input_vsd, npn_vce_min, span_up_pct, span_down_pct | f0_trimmed, f0_drift, f0_drift_stretch, gain_f0, z_mirror_vsd, npn_vce_least, trim_span_up, trim_span_down, f0_code32_spread and the mismatch rows |
 | `sweep` | command `argontone.sweep_bench`, .ac at each of the 64 codes from one power-up | ratio_code0, ratio_code63, step_min_pct, step_max_pct | trim_low, trim_high, trim_monotonic, trim_step |
-| `dac` | deck `bench/dac.sp`, the DAC alone, 64 operating points | dnl_max_lsb, inl_max_lsb, i0_code32_ua | dac_dnl |
+| `dac` | deck `bench/dac.sp`, the DAC alone, 64 operating points | dnl_max_lsb, inl_max_lsb, i0_code32_ua | dac_dnl, dac_dnl_corners |
 | `startup` | deck `bench/startup.sp`, four transients from 0 V | i0_error_pct, i0_off_na | startup, i0_vddd_off |
 | `idle` | deck `bench/idle.sp`, transients at codes 32, 63 and 0 | idd_ua, idd_code0_ua | supply_current |
 | `vce` | command `argontone.vce_bench`, two transients through three events each, at the corner's temperature and at -40 C | vce_max and one figure for each event | npn_vce, npn_vce_enable_rise, npn_vce_power_down |
