@@ -170,7 +170,7 @@ signed off; `SIGNOFF OPEN` means that everything still failing is listed in `sig
 
 | Command | What it does |
 |---|---|
-| `make main` | the part as it is used, at tt: the production trim (trim code, f0 and gain after it), the tone's gain and the supply current, three benches side by side in about 3 minutes |
+| `make main` | the part as it is used, at tt: the production trim (trim code, f0 and gain after it), the tone's gain and the supply current, three benches side by side in about a minute |
 | `make test` | the model, the Python tests, the layout, `signoff run` on every configuration in `signoff/`, then the open items |
 | `make sim BENCH=trim CORNER=slow_cold` | one bench at one corner, without mismatch samples |
 | `make layout` | draws the core into `build/layout/cccii.gds` (`make layout-plot` redraws its PNG) |
