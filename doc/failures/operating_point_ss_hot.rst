@@ -60,7 +60,8 @@ attempt gave the operating point whenever the first did not.
 
 A failed attempt used to end in ngspice's transient op, which the benches refuse and which took up
 to five minutes. Each attempt now gives that transient 2 ns (``optran``). A failed stepping attempt
-still takes up to 400 s.
+at slow_cold took 80 to 535 s in a whole run of d679796, and 30 to 201 s in the whole run of this
+landing, where each attempt solves the operating point once (below).
 
 For mismatch sample 1 at slow_cold and 2.3 V, the DC solution at 95 C was reached by a ``.dc`` sweep
 of the temperature from 27 C (36 s), and every attempt from that exact solution failed as well:
