@@ -209,10 +209,11 @@ README and in the notes under ``doc/failures``.
      - medium
      - The cascode's base is the lower of a follower from X (1u/4u) and one from the Z-mirror
        gate (2u/1.5u). The pair keeps 0.261 V there, and the cascode 0.213 V at ss, 95 C and
-       2.3 V, where the Z-mirror input leaves 0.467 V for both. Four recorded attempts ("Least NPN
-       VCE, attempt 1" to "attempt 4"): the Z-mirror sizes reach 0.275 V on the schematic but take
+       2.3 V, where the Z-mirror input leaves 0.467 V for both. Five recorded attempts ("Least NPN
+       VCE, attempt 1" to "attempt 5"): the Z-mirror sizes reach 0.275 V on the schematic but take
        row npn_vce 2.4 mV over its limit at fast_hot; drawn with a 5.5u/2u mirror they meet both
-       rows on the extracted core but take f0_code32_spread to 1.18%, and are not landed.
+       rows on the extracted core but take f0_code32_spread to 1.18%, and with an 11u/4u mirror to
+       1.26%, and are not landed.
      - row npn_vce_least (the least VCE of the loop and cascode NPNs of the trimmed part at -40,
        27 and 95 C, every corner and supply; open at slow_cold, 0.215 V at 2.3 V and 0.239 V at
        2.5 V), npn_vce_enable_rise

@@ -49,7 +49,7 @@ schematic".
 | startup, i0_vddd_off | 1%, 10 nA | 0.145%, 0.0001 nA | met |
 | supply_current: codes 32 and 63, tt | 100 uA | 88.8 and 98.7 uA | met |
 | npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.4476, 1.4465 (fast_hot), 0.670 V | met |
-| npn_vce_least: loop and cascode NPNs of the trimmed part | 0.25 V | 0.215 V (slow_cold, 2.3 V, 95 C) | unmet at slow_cold, four recorded attempts |
+| npn_vce_least: loop and cascode NPNs of the trimmed part | 0.25 V | 0.215 V (slow_cold, 2.3 V, 95 C) | unmet at slow_cold, five recorded attempts |
 | z_mirror_vsd: Z-mirror input of the trimmed part | 0.30 V | 0.323 V (fast_hot, -40 C) | met |
 | stability, loop_phase_margin | 20%, 50 deg | 14.2%, 55.1 deg (fast_hot) | met |
 | vref_level, vref_level_mismatch_slow_cold (8 samples) | 1.05 to 1.10 V | 1.074 to 1.079 V, 1.069 to 1.091 V | met |
