@@ -102,7 +102,7 @@ def bias(temp):
         f"* model bench: ptat, vref and dac at {temp:g} C",
         spice.header(temp=temp),
         *bias_circuit("Vsupply vdd 0 {vdd}"),
-        *[f".nodeset v({node})={value:.9g}" for node, value in state.items()],
+        *spice.nodesets(state),
         spice.control("op",
                       "let iref = i(vreference)",
                       "let i0 = i(vi0)",

@@ -219,13 +219,17 @@ EVERY_NET, ANALOG_NETS, ALL_BUT_LOGIC = SELECTIONS
 ATTEMPTS = ((EVERY_NET, DIRECT), (ANALOG_NETS, STEPPING), (ANALOG_NETS, KLU_STEPPING), (EVERY_NET, STEPPING))
 
 
+def nodesets(state):
+    """One .nodeset line for each node voltage of a state."""
+    return [f".nodeset v({node})={value:.9g}" for node, value in state.items()]
+
+
 def run_from_state(name, state, deck_for, outputs, attempts=ATTEMPTS):
     """Run a deck whose operating point starts from a power-up state, trying each nodeset selection."""
     failures = []
     for (label, chosen), (solver, option, fallback) in attempts:
         label = f"{label}, {solver}"
-        nodeset = "\n".join([option] + [f".nodeset v({node})={value:.9g}"
-                                         for node, value in state.items() if chosen(node)])
+        nodeset = "\n".join([option] + nodesets({node: value for node, value in state.items() if chosen(node)}))
         deck = deck_for(nodeset)
         if deck.count("\n.control\n") != 1:
             raise SimulationError(f"the deck of {name} has no single control section")

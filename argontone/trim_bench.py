@@ -91,7 +91,8 @@ def figures(name, path):
 
 def swept_state(name, code, vdd, temperature, state):
     """Node voltages at a temperature, by a .dc sweep of the temperature from 27 C that starts from a state."""
-    nodeset = "\n".join([spice.DIRECT[1]] + [f".nodeset v({node})={value:.9g}" for node, value in state.items()])
+    _solver, option, _fallback = spice.DIRECT
+    nodeset = "\n".join([option] + spice.nodesets(state))
     step = SWEEP_STEP if temperature > TRIM_TEMP else -SWEEP_STEP
     deck = "\n".join([
         f"* argon_tone {name}, temperature sweep",
