@@ -205,3 +205,82 @@ def band_noise(frequency, density, lower, upper):
     f = np.concatenate(([lower], frequency[inside], [upper]))
     power = np.concatenate(([ends[0]], density[inside] ** 2, [ends[1]]))
     return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f))))
+
+
+def tone_phasors(time, signal, base_hz, harmonics):
+    """Complex amplitudes of harmonics of base_hz over one period of it, sampled evenly, with the mean removed."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 20 * max(harmonics):
+        raise MeasurementError("the tone record is empty or too sparse for its highest tone")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("the tone record holds a value that is not finite")
+    steps = np.diff(time)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise MeasurementError("the tone record is not evenly sampled")
+    span = time[-1] - time[0] + steps.mean()
+    if abs(span * base_hz - 1.0) > 1e-6 + 0.5 * steps.mean() * base_hz:
+        raise MeasurementError("the tone record does not span one period of the base frequency")
+    signal = signal - signal.mean()
+    return np.array([2.0 * np.mean(signal * np.exp(-2j * math.pi * k * base_hz * time)) for k in harmonics])
+
+
+def _bandpass_model(parameters, frequency):
+    """A second-order bandpass of gain k, centre f0 and quality q behind a pole at f0 / lag."""
+    k, f0, q, lag = parameters
+    s = 1j * frequency / f0
+    return k * (s / q) / (1 + s / q + s * s) / (1 + s * lag)
+
+
+def bandpass_from_tones(frequency, response, sweep):
+    """Figures of a bandpass known only at a few tones around its centre, as `bandpass` gives them.
+
+    A second-order bandpass behind one pole (the buffer's) is fitted to the complex responses by
+    Gauss-Newton with the step halved until the misfit falls, then measured on the given sweep
+    like a simulated one.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 5 or frequency.shape != response.shape or not np.all(np.isfinite(response)):
+        raise MeasurementError("the fit needs at least five finite tone responses")
+
+    def residual(parameters):
+        error = (_bandpass_model(parameters, frequency) - response) / np.abs(response)
+        return np.concatenate([error.real, error.imag])
+
+    centre = float(frequency[np.argmax(np.abs(response))])
+    parameters = np.array([float(np.abs(response).max()), centre, 0.5, 0.05])
+    error = residual(parameters)
+    for _ in range(TONE_FIT_ITERATIONS):
+        jacobian = np.empty((error.size, parameters.size))
+        for index in range(parameters.size):
+            change = np.zeros(parameters.size)
+            change[index] = max(abs(parameters[index]), 1e-3) * 1e-6
+            jacobian[:, index] = (residual(parameters + change) - error) / change[index]
+        step = np.linalg.lstsq(jacobian, -error, rcond=None)[0]
+        for _halving in range(30):
+            trial = parameters + step
+            trial_error = residual(trial)
+            if np.sum(trial_error ** 2) <= np.sum(error ** 2):
+                break
+            step = step / 2
+        else:
+            raise MeasurementError("the bandpass fit to the tones found no better step")
+        done = np.all(np.abs(trial - parameters) <= 1e-10 * np.maximum(np.abs(parameters), 1e-3))
+        parameters, error = trial, trial_error
+        if done:
+            break
+    else:
+        raise MeasurementError("the bandpass fit to the tones did not converge")
+    misfit = float(np.sqrt(np.mean(error ** 2)))
+    if not (np.all(parameters[:3] > 0) and parameters[3] >= 0 and misfit <= TONE_FIT_MISFIT):
+        raise MeasurementError(f"the tones do not fit a bandpass (relative misfit {misfit:.2e})")
+    sweep = np.asarray(sweep, dtype=float)
+    figures = bandpass(sweep, _bandpass_model(parameters, sweep))
+    figures["misfit"] = misfit
+    return figures
+
+
+# Gauss-Newton iterations allowed, and the largest RMS misfit of the fit relative to |H|
+TONE_FIT_ITERATIONS = 50
+TONE_FIT_MISFIT = 1e-3

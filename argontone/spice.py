@@ -68,6 +68,21 @@ def run(name, deck, outputs):
         path.unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    try:
+        check_run(name, result)
+    except SimulationError:
+        # A refused run's tables are removed, so that nothing reads them as results
+        for path in paths:
+            path.unlink(missing_ok=True)
+        raise
+    missing = [path.name for path in paths if not path.exists() or path.stat().st_size == 0]
+    if missing:
+        raise SimulationError(f"{name} wrote no {', '.join(missing)}")
+    return paths
+
+
+def check_run(name, result):
+    """Refuse an ngspice run that failed, reported an error or fell back to its transient op."""
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {name}; see {name}.log")
     for line in (result.stdout + result.stderr).splitlines():
@@ -77,10 +92,6 @@ def run(name, deck, outputs):
         # of the settled state and still report success.
         if "Transient op started" in line:
             raise SimulationError(f"the operating point of {name} needed ngspice's transient op")
-    missing = [path.name for path in paths if not path.exists() or path.stat().st_size == 0]
-    if missing:
-        raise SimulationError(f"{name} wrote no {', '.join(missing)}")
-    return paths
 
 
 # Which power-up node voltages become nodesets, tried in this order until an operating point converges

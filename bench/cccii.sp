@@ -57,7 +57,7 @@ let vce_lower = v(xdut.middle)-v(xdut.bottom)
 let vce_upper = v(xdut.level)-v(xdut.middle)
 let vce_pullup = v(xdut.pullup_collector)-v(x)
 let vce_cascode = v(xdut.cascode_collector)-v(xdut.pullup_collector)
-let vce_shift = v(xdut.mirror_gate)-v(xdut.z_cascode_gate)
+let vce_shift = v(xdut.mirror_gate)-v(xdut.shift_foot)
 let vce_max = max(vce_input, max(vce_lower, max(vce_upper, max(vce_pullup, max(vce_cascode, vce_shift)))))
 let vce_min = min(vce_input, min(vce_lower, min(vce_upper, min(vce_pullup, min(vce_cascode, vce_shift)))))
 echo "vce_max = $&vce_max"
@@ -72,7 +72,7 @@ let off_vce_lower = abs(v(xstart.middle)-v(xstart.bottom))
 let off_vce_upper = abs(v(xstart.level)-v(xstart.middle))
 let off_vce_pullup = abs(v(xstart.pullup_collector)-v(x_start))
 let off_vce_cascode = abs(v(xstart.cascode_collector)-v(xstart.pullup_collector))
-let off_vce_shift = abs(v(xstart.mirror_gate)-v(xstart.z_cascode_gate))
+let off_vce_shift = abs(v(xstart.mirror_gate)-v(xstart.shift_foot))
 let off_vce_max = max(off_vce_input, max(off_vce_lower, max(off_vce_upper, max(off_vce_pullup, max(off_vce_cascode, off_vce_shift)))))
 let off_ua = -i(vsupply_start)*1e6
 echo "off_vce_max = $&off_vce_max"
@@ -128,7 +128,7 @@ let t_lower = v(xstart.middle)-v(xstart.bottom)
 let t_upper = v(xstart.level)-v(xstart.middle)
 let t_pullup = v(xstart.pullup_collector)-v(x_start)
 let t_cascode = v(xstart.cascode_collector)-v(xstart.pullup_collector)
-let t_shift = v(xstart.mirror_gate)-v(xstart.z_cascode_gate)
+let t_shift = v(xstart.mirror_gate)-v(xstart.shift_foot)
 meas tran m_input max t_input
 meas tran m_lower max t_lower
 meas tran m_upper max t_upper

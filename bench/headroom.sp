@@ -53,8 +53,8 @@ let v_mirror_gate = v(xdut.xcore.mirror_gate)[last]
 echo "v_mirror_gate = $&v_mirror_gate"
 let v_z_cascode = v(xdut.xcore.z_cascode)[last]
 echo "v_z_cascode = $&v_z_cascode"
-let v_z_cascode_gate = v(xdut.xcore.z_cascode_gate)[last]
-echo "v_z_cascode_gate = $&v_z_cascode_gate"
+let v_shift_foot = v(xdut.xcore.shift_foot)[last]
+echo "v_shift_foot = $&v_shift_foot"
 let v_sink_gate = v(xdut.xcore.sink_gate)[last]
 echo "v_sink_gate = $&v_sink_gate"
 let v_sink_cascode = v(xdut.xcore.sink_cascode)[last]
@@ -81,7 +81,7 @@ let vce_cccii_qcascode = v(xdut.xcore.cascode_collector)[last] - v(xdut.xcore.pu
 echo "vce_cccii_qcascode = $&vce_cccii_qcascode"
 let vsd_cccii_z_input = v(vdd)[last] - v(xdut.xcore.mirror_input)[last]
 echo "vsd_cccii_z_input = $&vsd_cccii_z_input"
-let vce_cccii_qz_shift_cascode = v(xdut.xcore.mirror_gate)[last] - v(xdut.xcore.z_cascode_gate)[last]
+let vce_cccii_qz_shift_cascode = v(xdut.xcore.mirror_gate)[last] - v(xdut.xcore.shift_foot)[last]
 echo "vce_cccii_qz_shift_cascode = $&vce_cccii_qz_shift_cascode"
 .endc
 .end

@@ -13,7 +13,7 @@ XPbias_diode bias_p bias_p VDD VDD sg13_hv_pmos w=8u l=8u $ 1 uA, 64 um2 for mat
 * R_top is the same rppd as RP, so the PTAT term is a resistor ratio. Its length sets the temperature slope.
 XPcore core_leg bias_p VDD VDD sg13_hv_pmos w=16u l=8u ng=2 $ two diode units
 XPcore_cascode core core_cascode core_leg VDD sg13_hv_pmos w=4u l=1u ng=2 $ two units
-XRtop core reference_base VSS rppd w=0.5u l=351u b=0 $ 178.5 kOhm, 13.0 times RP, sets the slope
+XRtop core reference_base VSS rppd w=0.5u l=351u b=0 $ 178.5 kOhm, 6.6 times RP, sets the slope
 * One emitter: four lower its VBE mismatch by half, but the larger R_top they need weights the PTAT
 * current's own spread more, and VREF spread more over mismatch.
 XQreference reference_base reference_base VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter

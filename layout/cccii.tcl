@@ -9,72 +9,85 @@ set devices {
     Pi0_level               {p 2 8/4     level IIN VDD}
     Pi0_sink                {p 2 8/4     sink_cascode IIN VDD}
     Pi0_cascode_base        {p 1 4/4     cascode_base IIN VDD}
-    Pz_input                {p 2 3/2     mirror_input mirror_gate VDD}
-    Pz_output               {p 2 3/2     z_cascode mirror_gate VDD}
-    Pz_switch               {p 1 4/0.5   mirror_input ENHB cascode_collector}
+    Pz_input                {p 2 6.5/2   mirror_input mirror_gate VDD}
+    Pz_output               {p 2 6.5/2   z_cascode mirror_gate VDD}
+    Pz_switch               {p 3 12/0.5  mirror_input ENHB cascode_collector}
     Pcascode_follower       {p 1 1/4     VSS X cascode_base}
-    Pcascode_limit          {p 1 2/1.5   VSS mirror_gate cascode_base}
+    Pcascode_limit          {p 1 2.5/1.5 VSS mirror_gate cascode_base}
     Poff_i0                 {p 1 1/0.5   IIN ENH VDD}
     Poff_mirror             {p 1 1/0.5   mirror_gate ENH VDD}
-    Poff_z_cascode_gate     {p 1 1/0.5   z_cascode_gate ENH VDD}
-    Pz_shift                {w 1 16/1    mirror_gate mirror_gate mirror_input mirror_input}
-    Pz_cascode              {w 1 4/0.5   Z z_cascode_gate z_cascode z_cascode}
+    Poff_shift_foot         {p 1 1/0.5   shift_foot ENH VDD}
+    Pz_shift                {w 1 12/0.4  mirror_gate mirror_gate mirror_input mirror_input}
+    Pz_cascode              {w 3 36/0.4  Z mirror_gate z_cascode z_cascode}
     Qpullup_a               {q 1 -       pullup_collector level X}
     Qpullup_b               {q 1 -       pullup_collector level X}
     Qlower                  {q 1 -       middle middle bottom}
     Qinput                  {q 1 -       input_collector Y bottom}
     Qupper                  {q 1 -       level level middle}
     Qcascode                {q 1 -       cascode_collector cascode_base pullup_collector}
-    Qz_shift_cascode        {q 1 -       mirror_gate mirror_gate z_cascode_gate}
-    Nref                    {n 2 8/4     sink_gate sink_gate VSS}
-    Nbottom                 {n 4 16/4    bottom sink_gate VSS}
-    Nx                      {n 4 16/4    x_sink sink_gate VSS}
-    Nz                      {n 6 24/4    z_sink sink_gate VSS}
-    Nz_shift_sink           {n 2 8/4     z_cascode_gate sink_gate VSS}
+    Qz_shift_cascode        {q 1 -       mirror_gate mirror_gate shift_foot}
+    Nref                    {n 2 16/8    sink_gate sink_gate VSS}
+    Nbottom                 {n 4 32/8    bottom sink_gate VSS}
+    Nx                      {n 4 32/8    x_sink sink_gate VSS}
+    Nz                      {n 6 48/8    z_sink sink_gate VSS}
+    Nz_shift_sink           {n 2 16/8    shift_foot sink_gate VSS}
     Nref_cascode            {n 1 4/1     sink_cascode sink_cascode sink_gate}
     Nx_cascode              {n 2 8/1     X sink_cascode x_sink}
     Nz_cascode              {n 3 12/1    Z sink_cascode z_sink}
-    Ninput_cascode          {n 1 4/1     VDD cascode_base input_collector}
-    Ncascode_floor          {n 1 1/1.5   VDD ENH cascode_base}
+    Ninput_cascode          {n 2 16/1    VDD level input_collector}
+    Ncascode_floor          {n 1 1/2.5   VDD ENH cascode_base}
     Noff_sink_gate          {n 1 1/0.5   sink_gate ENHB VSS}
     Noff_sink_cascode       {n 1 1/0.5   sink_cascode ENHB VSS}
     Noff_level              {n 1 1/0.5   level ENHB VSS}
     Noff_input              {n 1 1/0.5   input_collector ENHB Y}
     Noff_cascode_base       {n 1 1/0.5   cascode_base ENHB VSS}
-    Noff_cascode_collector  {n 1 1/0.5   cascode_collector ENHB VSS}
+    Noff_cascode_collector  {n 1 3/0.5   cascode_collector ENHB VSS}
     Noff_x                  {n 1 1/0.5   X ENHB VSS}
     Noff_z                  {n 1 1/0.5   Z ENHB VSS}
 }
 
 # Floorplan, one row a line from VDD down: the kind of its ties, then units west to east.
-# ~NAME is a dummy of NAME's unit, @X puts the next unit's centre at X um, | leaves a gap,
-# above=N and below=N keep room for N tracks in the channel above or below the row.
+# ~NAME is a dummy of NAME's unit, @X puts the next unit's centre at X um, | leaves a gap.
+# above=A,B,... and below=A,B,... put those nets' tracks first in the channel above or below the
+# row, from the top down; a dash keeps a track free. riser=NET runs NET's riser over the next unit.
 # I0 mirror: common centroid about its middle unit, the level sources beside it. Z mirror:
-# interdigitated. Loop NPNs: pull-up b, upper, input, lower, pull-up a, one orientation, between the
-# Z-mirror shift NPN and the cascode NPN, which stand at the row's ends in place of dummies. An
-# npn13G2 with no current stops ngspice's Newton iterations at 27 and 95 C (note "No operating point
-# of the whole circuit with the extracted core"), so the row has none. Power-down switches: that of
-# IIN at the I0 mirror, those of mirror_gate and z_cascode_gate above the Z-mirror shift NPN, those
-# of level, input_collector and the cascode nodes at the loop row's east end, the rest beside the
-# NMOS cascodes. NMOS sinks: half units in three rows, point-symmetric about the array's centre, so
-# every sink has its centroid there (checked below); the middle row holds the sinks of the loop nets
-# bottom and z_cascode_gate. The PMOS in wells of their own keep NW.b1's 1.8 um from the shared
-# well, so they sit among the NMOS.
-# Columns of the sink array, in um
+# interdigitated; its cascode is three units of the shift's size. Loop NPNs: pull-up b, upper, input,
+# lower, pull-up a, one orientation, between the Z-mirror shift NPN and the cascode NPN, which stand
+# at the row's ends in place of dummies. An npn13G2 with no current stops ngspice's Newton iterations
+# at 27 and 95 C (note "No operating point of the whole circuit with the extracted core"), so the row
+# has none. The input-collector cascode, whose gate is on level, stands under the loop row's middle.
+# Power-down switches: that of IIN at the Z-mirror row's east end, those of mirror_gate and
+# shift_foot above the Z-mirror shift NPN, those of level, input_collector and the cascode nodes at
+# the loop row's east end, the rest beside the NMOS cascodes. NMOS sinks: half units in three rows,
+# point-symmetric about the array's centre, so every sink has its centroid there (checked below);
+# the middle row holds the sinks of the sensitive nets bottom and shift_foot. The PMOS in wells of
+# their own keep NW.b1's 1.8 um from the shared well, so they sit among the NMOS.
+# level, the pull-up pair's base, is the loop's most sensitive net. At tt each fF from it to
+# z_cascode, mirror_gate, shift_foot or pullup_collector added 0.05 to 0.08 deg to the X-port phase,
+# each fF to X 0.013 deg, and each fF to the supplies, Y, middle, bottom or input_collector nothing;
+# 3 fF between the tracks of bottom and shift_foot added 0.08 deg. The channel orders give level
+# quiet neighbours and keep a free track between bottom and shift_foot, and level's riser crosses
+# the Z mirror over its east dummy.
+# Columns of the sink array, in um: 8u/8u half units, 8.68 um wide, 0.8 um apart
 set columns {}
-for {set i 0} {$i < 6} {incr i} { lappend columns [expr {6.0 + $i * 6.4}] }
+for {set i 0} {$i < 6} {incr i} { lappend columns [expr {5.84 + $i * 9.48}] }
 lassign $columns c0 c1 c2 c3 c4 c5
 set rows [subst {
-    {p Poff_i0 | ~Pi0_cascode_base Pi0_sink Pi0_diode Pi0_level Pi0_cascode_base Pi0_level Pi0_diode
-       Pi0_sink ~Pi0_cascode_base}
-    {p Poff_z_cascode_gate Poff_mirror | ~Pz_input Pz_input Pz_output Pz_output Pz_input ~Pz_input |
-       Pcascode_follower Pcascode_limit Pz_switch}
-    {q Qz_shift_cascode Qpullup_b Qupper Qinput Qlower Qpullup_a Qcascode | Noff_level Noff_input
-       Noff_cascode_base Noff_cascode_collector}
-    {n Pz_shift | Pz_cascode | Nz_cascode Nx_cascode Nref_cascode Nz_cascode Nx_cascode Nz_cascode |
-       Ninput_cascode Ncascode_floor Noff_x Noff_z Noff_sink_cascode Noff_sink_gate}
+    {p below=cascode_base,sink_cascode,IIN,level
+       ~Pi0_cascode_base Pi0_sink Pi0_diode Pi0_level Pi0_cascode_base Pi0_level Pi0_diode Pi0_sink
+       ~Pi0_cascode_base}
+    {p Poff_shift_foot Poff_mirror ~Pz_input Pz_input Pz_output Pz_output Pz_input
+       riser=level ~Pz_input Pcascode_follower Pcascode_limit Pz_switch Pz_switch Pz_switch Poff_i0}
+    {q above=mirror_gate,level,input_collector,pullup_collector
+       below=mirror_gate,shift_foot,input_collector,level,middle,bottom,Y,X
+       Qz_shift_cascode Qpullup_b Qupper Qinput Qlower Qpullup_a Qcascode |
+       Noff_level Noff_input Noff_cascode_base Noff_cascode_collector}
+    {n Pz_shift | Pz_cascode Pz_cascode Pz_cascode | Ninput_cascode Ninput_cascode
+       Nz_cascode Nx_cascode Nref_cascode Nz_cascode Nx_cascode Nz_cascode |
+       Ncascode_floor Noff_x Noff_z Noff_sink_cascode Noff_sink_gate}
     {n @$c0 Nz @$c1 Nx @$c2 Nref @$c3 Nz @$c4 Nx @$c5 Nz}
-    {n below=3 @$c0 Nbottom @$c1 Nbottom @$c2 Nz_shift_sink @$c3 Nz_shift_sink @$c4 Nbottom @$c5 Nbottom}
+    {n below=bottom,-,shift_foot
+       @$c0 Nbottom @$c1 Nbottom @$c2 Nz_shift_sink @$c3 Nz_shift_sink @$c4 Nbottom @$c5 Nbottom}
     {n @$c0 Nz @$c1 Nx @$c2 Nz @$c3 Nref @$c4 Nx @$c5 Nz}
 }]
 set ports {Y X Z IIN ENH ENHB VDD VSS}
@@ -82,6 +95,7 @@ set ports {Y X Z IIN ENH ENHB VDD VSS}
 # Spacings in um
 set gap 0.8          ;# between MOS diffusions in a row
 set pitch 0.5        ;# M3 tracks in a channel
+set riser_gap 1.5    ;# between M4 risers side by side, which couple the loop's nets
 set margin 0.6       ;# from a tie strip to the first track
 set clear 0.45       ;# from a row to the first track
 set well_gap 2.6     ;# tie strip centres across the n-well edge: NW.e and NW.f1 with room
@@ -158,16 +172,18 @@ proc terminals {nets places dummy} {
 # Rows: place each unit along x and collect its terminals
 set placed {}
 set used {}
+set riser_at {}
 set east 0
 foreach row $rows {
     set kind [lindex $row 0]
     set cursor 1.5
     set at ""
     set units {}
-    set room {above 0 below 0}
+    set order {above {} below {}}
     foreach item [lrange $row 1 end] {
         if {$item eq "|"} { set cursor [expr {$cursor + 2.0}]; continue }
-        if {[regexp {^(above|below)=([0-9]+)$} $item -> side count]} { dict set room $side $count; continue }
+        if {[regexp {^(above|below)=(.+)$} $item -> side nets]} { dict set order $side [split $nets ,]; continue }
+        if {[regexp {^riser=(.+)$} $item -> net]} { set riser_over $net; continue }
         if {[string index $item 0] eq "@"} { set at [string range $item 1 end]; continue }
         set dummy [expr {[string index $item 0] eq "~"}]
         set name [string trimleft $item ~]
@@ -176,11 +192,15 @@ foreach row $rows {
         lassign $outline x1 y1 x2 y2
         set cx [expr {$at ne "" ? $at : $cursor - $x1}]
         set at ""
+        if {[info exists riser_over]} {
+            dict set riser_at $riser_over $cx
+            unset riser_over
+        }
         set cursor [expr {$cx + $x2 + ($cell eq "npn13G2" ? 0 : $gap)}]
         set east [expr {max($east, $cx + $x2)}]
         lappend units [list $cell $cx $y1 $y2 $terms $unit_kind $x1 $x2 $name $dummy]
     }
-    lappend placed [list $kind $units $room]
+    lappend placed [list $kind $units $order]
 }
 dict for {name fields} $devices {
     if {![dict exists $used $name] || [dict get $used $name] != [lindex $fields 1]} {
@@ -225,6 +245,14 @@ proc stub {terminal cx cy to tie} {
     return $x
 }
 
+# A channel's tracks: those that the row names first, in its order, then the others as met
+proc channel {nets order} {
+    foreach net $order {
+        if {$net ne "-" && $net ni $nets} { error "channel order names $net, which has no terminal there" }
+    }
+    return [concat $order [lmap net $nets { if {$net in $order} continue; set net }]]
+}
+
 # Slices from the top: tie strip, channel, row, channel, tie strip
 set strips {}
 set centres {}
@@ -233,7 +261,7 @@ set y 0
 set well_top 0
 strip [lindex $placed 0 0] $y
 foreach slice $placed next [lrange $placed 1 end] {
-    lassign $slice kind units room
+    lassign $slice kind units order
     set tie [dict get {p VDD n VSS q VSS} $kind]
     # nets of the channels above and below the row
     set above {}
@@ -246,14 +274,20 @@ foreach slice $placed next [lrange $placed 1 end] {
             }
         }
     }
-    set top [expr {$y - 0.3 - $margin - max(0, [llength $above] - 1, [dict get $room above] - 1) * $pitch - $clear}]
+    set above [channel $above [dict get $order above]]
+    set below [channel $below [dict get $order below]]
+    set top [expr {$y - 0.3 - $margin - max(0, [llength $above] - 1) * $pitch - $clear}]
     set height 0
     foreach unit $units { set height [expr {max($height, [lindex $unit 3] - [lindex $unit 2])}] }
     set bottom [expr {$top - $height}]
-    set lower [expr {$bottom - $clear - max(0, [llength $below] - 1, [dict get $room below] - 1) * $pitch - $margin - 0.3}]
+    set lower [expr {$bottom - $clear - max(0, [llength $below] - 1) * $pitch - $margin - 0.3}]
     set level {}
-    foreach net $above n [lsearch -all $above *] { dict set level up $net [expr {$y - 0.3 - $margin - $n * $pitch}] }
-    foreach net $below n [lsearch -all $below *] { dict set level down $net [expr {$bottom - $clear - $n * $pitch}] }
+    foreach net $above n [lsearch -all $above *] {
+        if {$net ne "-"} { dict set level up $net [expr {$y - 0.3 - $margin - $n * $pitch}] }
+    }
+    foreach net $below n [lsearch -all $below *] {
+        if {$net ne "-"} { dict set level down $net [expr {$bottom - $clear - $n * $pitch}] }
+    }
     set reach {}
     foreach unit $units {
         lassign $unit cell cx y1 y2 terms unit_kind x1 x2 name dummy
@@ -320,9 +354,11 @@ foreach x [list 0.3 [expr {$east - 0.3}]] {
 }
 
 # Risers on Metal4 join the tracks of an inner net in place, at an x within their spans where no
-# other riser runs; only the ports and the supplies go east to trunks.
+# other riser runs, those that the floorplan places first; only the ports and the supplies go east
+# to trunks.
 set risers {}
-foreach net [lsort -unique [lmap track $tracks { lindex $track 0 }]] {
+set nets [lsort -unique [lmap track $tracks { lindex $track 0 }]]
+foreach net [concat [dict keys $riser_at] [lmap net $nets { if {[dict exists $riser_at $net]} continue; set net }]] {
     set own [lsearch -all -inline -index 0 $tracks $net]
     if {$net in $ports || [llength $own] < 2} continue
     set ys [lmap track $own { lindex $track 1 }]
@@ -330,13 +366,13 @@ foreach net [lsort -unique [lmap track $tracks { lindex $track 0 }]] {
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     set west [tcl::mathfunc::max {*}[lmap track $own { lindex $track 2 }]]
     set east_end [tcl::mathfunc::min {*}[lmap track $own { lindex $track 3 }]]
-    set centre [snap [expr {($west + $east_end) / 2.0}]]
+    set centre [snap [expr {[dict exists $riser_at $net] ? [dict get $riser_at $net] : ($west + $east_end) / 2.0}]]
     for {set step 0} {1} {incr step} {
         set x [expr {$centre + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.25}]
         set free 1
         foreach riser $risers {
             lassign $riser other_x other_y1 other_y2
-            if {abs($other_x - $x) < $pitch && $other_y1 < $y2 + $pitch && $other_y2 > $y1 - $pitch} { set free 0; break }
+            if {abs($other_x - $x) < $riser_gap && $other_y1 < $y2 + $pitch && $other_y2 > $y1 - $pitch} { set free 0; break }
         }
         if {$free} break
     }

@@ -135,3 +135,45 @@ def test_step_response_without_step_fails():
         measure.overshoot_pct(time, np.ones_like(time), 1e-6)
     with pytest.raises(measure.MeasurementError):
         measure.overshoot_pct(time, np.ones_like(time), 20e-6)
+
+
+def tone_record(f0, q, base, harmonics, points):
+    # Steady-state tones through an analytic bandpass behind a 12 MHz pole, sampled over one base period
+    time = np.arange(points) / (points * base)
+    frequency = np.array(harmonics) * base
+    s = 1j * frequency / f0
+    response = GAIN * (s / q) / (1 + s / q + s * s) / (1 + 1j * frequency / 12e6)
+    phases = np.linspace(0, 3, len(harmonics))
+    source = sum(np.cos(2 * math.pi * f * time + p) for f, p in zip(frequency, phases))
+    output = 1.6 + sum(abs(h) * np.cos(2 * math.pi * f * time + p + np.angle(h))
+                       for f, h, p in zip(frequency, response, phases))
+    return time, source, output, frequency
+
+
+def test_bandpass_from_tones_finds_f0_and_gain():
+    base, harmonics = F0 / 20, range(17, 24)
+    for f0 in (1.08e6, F0, 1.21e6):
+        time, source, output, frequency = tone_record(f0, Q, base, harmonics, 8000)
+        response = (measure.tone_phasors(time, output, base, harmonics)
+                    / measure.tone_phasors(time, source, base, harmonics))
+        sweep = np.logspace(5, 7, 401)
+        figures = measure.bandpass_from_tones(frequency, response, sweep)
+        s = 1j * sweep / f0
+        expected = measure.bandpass(sweep, GAIN * (s / Q) / (1 + s / Q + s * s) / (1 + 1j * sweep / 12e6))
+        assert figures["f0"] == pytest.approx(expected["f0"], rel=1e-6)
+        assert figures["gain"] == pytest.approx(expected["gain"], rel=1e-6)
+        assert figures["f0"] != pytest.approx(2 * f0, rel=0.05)
+
+
+def test_tone_record_of_wrong_length_fails():
+    base, harmonics = F0 / 20, range(17, 24)
+    time, _source, output, _frequency = tone_record(F0, Q, base, harmonics, 8000)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_phasors(time[:7000], output[:7000], base, harmonics)
+
+
+def test_tones_that_are_no_bandpass_fail():
+    frequency = np.arange(17, 24) * F0 / 20
+    flat = np.full(frequency.size, 0.5 + 0.0j) * np.exp(1j * np.linspace(0, 2, frequency.size))
+    with pytest.raises(measure.MeasurementError):
+        measure.bandpass_from_tones(frequency, flat, np.logspace(5, 7, 401))

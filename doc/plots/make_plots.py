@@ -3,6 +3,7 @@
     python3 doc/plots/make_plots.py [build/signoff/argon_tone/spec]
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -46,6 +47,15 @@ def response(spec):
     figure.savefig(HERE / "response_tt.png", dpi=110)
 
 
+def trimmed_f0(folder, temperature):
+    """f0 of the trimmed part from its .ac sweep, or from the tones where the bench measured it so."""
+    log = (folder / "command.log").read_text()
+    match = re.search(rf"^trimmed_{temperature}: no operating point; f0 (\S+) Hz from tones", log, re.MULTILINE)
+    if match:
+        return float(match.group(1))
+    return measure.bandpass(*measure.read_response(folder / f"trimmed_{temperature}.txt"))["f0"]
+
+
 def drift(spec):
     """f0 of the trimmed part at -40, 27 and 95 C against its 27 C value, at each corner's own supply."""
     supplies = {"slow_cold": "2.3", "tt": "2.5", "fast_hot": "2.7"}
@@ -53,7 +63,7 @@ def drift(spec):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         folder = spec / "trim" / f"{corner}_vdd_{supplies[corner]}"
-        f0 = [measure.bandpass(*measure.read_response(folder / f"trimmed_{t}.txt"))["f0"] for t in temperatures]
+        f0 = [trimmed_f0(folder, t) for t in temperatures]
         axes.plot(temperatures, [100 * (value / f0[1] - 1) for value in f0], marker="o", label=corner)
     axes.axhspan(-3, 3, color="grey", alpha=0.12, linewidth=0)
     axes.set_xlabel("temperature (C)")
