@@ -9,8 +9,8 @@ cccii, buffer and levels. ``cccii`` was extracted from its layout as drawn then,
 self-heating on as the extraction writes it, and its bench sets a chgtol of 0.1 fC; every other block
 is simulated from its schematic.
 
-The figures are from ``make crossings`` on the tree of this landing, after the PTAT pair became 1:12,
-VREF's bias mirrors were enlarged and the core was rerouted with its two-follower cascode base.
+The figures are from ``make crossings`` on the tree of this landing, with the PTAT pair at 1:8 and the
+core resized and redrawn for headroom (record "Least NPN VCE, attempt 6").
 
 .. list-table::
    :header-rows: 1
@@ -58,10 +58,10 @@ Results
      - 1.084
      - 1.072
    * - VREF impedance at 10 MHz, Ohm (vref_impedance, 100)
-     - **131.2**
+     - **131.3**
      - 61.5
-     - **127.1**
-     - 64.2
+     - **127.2**
+     - 64.3
    * - IDAC, uA
      - 1.134
      - 0.880
@@ -78,30 +78,30 @@ Results
      - 0.529, 1.456
      - 0.529, 1.456
    * - conveyor_rx (0.95 to 1.10)
-     - 1.066
-     - 1.023
-     - 1.067
-     - 1.023
+     - 1.064
+     - 1.020
+     - 1.062
+     - 1.021
    * - Z-mirror input VSD at I0 = 2.1 uA, V
-     - 0.575
-     - 0.414
-     - 0.552
-     - 0.430
+     - 0.446
+     - 0.377
+     - 0.462
+     - 0.359
    * - Least NPN VCE in the conveyor, V
-     - 0.297
-     - 0.229
-     - 0.442
-     - 0.240
+     - 0.352
+     - 0.289
+     - 0.466
+     - 0.308
    * - alpha at 100 kHz
-     - 0.991
-     - 0.999
-     - 0.994
+     - 0.989
      - 0.996
+     - 0.991
+     - 0.995
    * - X-port phase at 1.154 MHz, deg (x_port_phase, -0.4 to 0.4, a row of the drawn core)
-     - **0.466**
-     - 0.252
-     - 0.236
-     - 0.276
+     - -0.196
+     - -0.148
+     - -0.021
+     - -0.237
    * - Buffer pole, MHz (buffer_pole, 17)
      - **12.6**
      - 29.0
@@ -119,29 +119,27 @@ Results
      - 16.1
    * - ENH delay after EN, ns
      - 2.96
-     - 1.81
+     - 1.82
      - 1.53
-     - 2.93
+     - 2.94
    * - ENH with VDDD off, V
      - 1.3e-8
      - 1.5e-10
      - 1.0e-7
      - 3.6e-12
 
-Every block works at every crossing. Three rows are missed, all where the corner is hot and the
+Every block works at every crossing. Two rows are missed, both where the corner is hot and the
 resistors are wcs, so that the currents biased over rppd are lowest while the devices' gm per current
 is lowest too:
 
 - buffer_pole: 12.6 MHz at ss_hot and 15.6 MHz at ff_wcs against 17 MHz. The follower runs in weak
   inversion, so its gm is its current over n VT and falls with heat; the pole would need about 35%
   more follower current at ss_hot.
-- vref_impedance: 131.2 and 127.1 Ohm against 100 Ohm. The follower loop's shunt and its gain fall
+- vref_impedance: 131.3 and 127.2 Ohm against 100 Ohm. The follower loop's shunt and its gain fall
   the same way.
-- x_port_phase: 0.466 deg at ss_hot against 0.4 deg, on the drawn core. The loop's lag grows as its
-  NPNs' gm falls with I0 at wcs and with heat; the row's limit was set from the schematic's margin at
-  the specification's corners, where the drawn core gives 0.18 to 0.35 deg.
 
-The first two need more supply current, and supply_current has about 1.3 uA of room at code 63, so
-neither is mended; the third would need the loop's lag taken out of the core. All three misses are
-listed in ``signoff/pending``. The least NPN VCE of the conveyor bench at ff_cold (0.229 V) and
-ss_bcs (0.240 V) is the pull-up pair at -40 C and 2.3 V, the case of row npn_vce_least at slow_cold.
+Both need more supply current, and supply_current has about 1.3 uA of room at code 63, so neither
+is mended; both misses are listed in ``signoff/pending``. The drawn core's X-port phase, 0.466 deg at
+ss_hot on the core before, is -0.196 deg there now: the layout's coupling into ``level`` was taken
+out (note "Coupling into level, not its load, lagged the loop"). The least NPN VCE of the conveyor
+bench, 0.289 V at ff_cold, is the pull-up pair at -40 C and 2.3 V.

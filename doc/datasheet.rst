@@ -100,7 +100,7 @@ and 95 C.
 Results
 -------
 
-Every figure below comes from one whole ``signoff run signoff/argon_tone.toml`` of this landing's tree, whose spec check passed 41 of 45 items; the other four stand in ``signoff/pending`` with their reasons. "Extracted" means the whole
+Every figure below comes from one whole ``signoff run signoff/argon_tone.toml`` of this landing's tree, whose spec check passed 45 of 47 items; the other two, rows f0_code32_spread and vref_impedance, stand in ``signoff/pending`` with their reasons. "Extracted" means the whole
 circuit with ``cccii`` extracted from its layout and every other block from its schematic; "model"
 means the Verilog-A model fitted in the same run.
 
@@ -114,43 +114,43 @@ means the Verilog-A model fitted in the same run.
      - fast_hot
      - Source
    * - f0 at code 32, 2.5 V, 27 C
-     - 1.2220 MHz
-     - 1.0035 MHz
-     - 1.5151 MHz
+     - 1.2290 MHz
+     - 1.0072 MHz
+     - 1.5268 MHz
      - extracted, bench ``trim``
    * - Trimmed code
-     - 25
-     - 54
+     - 24
+     - 53
      - 3
      - extracted, bench ``trim``
    * - f0 after the trim, at 2.3 / 2.5 / 2.7 V (f0_trimmed, ±2%)
-     - +0.32 / +0.30 / +0.22%
-     - -0.26 / -0.10 / -0.09%
-     - -0.60 / -0.69 / -0.83%
+     - -0.23 / +0.13 / +0.09%
+     - -0.85 / -0.50 / -0.14%
+     - +0.15 / +0.13 / +0.11%
      - extracted, bench ``trim``
    * - Drift, -40 to 95 C, at 2.3 / 2.5 / 2.7 V (f0_drift, 3%)
-     - 1.86 / 1.80 / 1.72%
-     - 2.59 / 2.19 / 2.12%
-     - 1.62 / 1.54 / 1.49%
+     - 1.94 / 1.97 / 1.72%
+     - 2.31 / 2.35 / 2.36%
+     - 1.72 / 1.53 / 1.59%
      - extracted, bench ``trim``
    * - Gain at f0 after the trim, -40 to 95 C (gain_f0, 0.50 to 0.75)
-     - 0.638 to 0.650
-     - 0.701 to 0.721
-     - 0.545 to 0.552
+     - 0.635 to 0.649
+     - 0.700 to 0.721
+     - 0.546 to 0.555
      - extracted, bench ``trim``
    * - Gain of a 50 mVpp tone at code 32 (main, 0.50 to 0.75)
-     - 0.658
-     - 0.638
-     - 0.648
+     - 0.659
+     - 0.639
+     - 0.649
      - extracted, bench ``tone``
    * - THD at f0, 50 mVpp, trimmed code (thd, 1%, stretch)
-     - 4.57%
-     - 5.00%
-     - 4.27%
+     - 4.65%
+     - 5.07%
+     - 4.29%
      - extracted, bench ``thd``
    * - I0 error 20 us after the supply ramp and after EN rises (startup, 1%)
      - 0.003%
-     - 0.145%
+     - 0.150%
      - 0.0001%
      - extracted, bench ``startup``
    * - Supply current at codes 0 / 32 / 63 (supply_current, 100 uA)
@@ -161,7 +161,7 @@ means the Verilog-A model fitted in the same run.
    * - Largest NPN VCE, all events (npn_vce, 1.5 V)
      - 1.345 V
      - 1.314 V
-     - 1.448 V
+     - 1.480 V
      - extracted, bench ``vce``
    * - VREF (vref_level, 1.05 to 1.10 V)
      - 1.077 V
@@ -174,18 +174,20 @@ means the Verilog-A model fitted in the same run.
      - 21.2 MHz
      - schematic, bench ``buffer``
    * - f0 of the model against the transistors, codes 0 / 32 / 63 (model_f0, 2%)
-     - 0.14 / 0.17 / 0.29%
-     - 0.18 / 0.16 / 0.29%
-     - 0.12 / 0.16 / 0.27%
+     - 0.15 / 0.16 / 0.01%
+     - 0.17 / 0.04 / 0.07%
+     - 0.17 / 0.23 / 0.12%
      - model against extracted, bench ``model``
 
-With mismatch, over 10 samples at tt and 8 at each extreme corner: f0 after the trim -0.51 to +0.39%
-at tt and -0.68 to +0.62% at fast_hot, drift 1.47 to 2.09% at tt and 1.08 to 1.83% at fast_hot, and
-the sigma of f0 at code 32 over the tt samples 0.86% of its mean. At slow_cold four of the eight
-samples ran to the end (drift 2.36 to 2.81%, f0 after the trim -0.38 to -0.24%). The other four
-found no operating point at 95 C, where the kit's npn13G2 card at wcs leaves ngspice's Newton method
-a basin of a few millivolts, so their figures are missing; ``signoff/pending`` holds them with the
-other open items.
+With mismatch, over 10 samples at tt and 8 at each extreme corner: f0 after the trim -0.15 to +0.61%
+at tt, -0.88 to -0.57% at slow_cold and -0.50 to +0.65% at fast_hot, drift 1.74 to 2.19% at tt,
+2.12 to 2.52% at slow_cold and 1.29 to 1.84% at fast_hot, and the sigma of f0 at code 32 over the tt
+samples 1.049% of its mean, against the 1.0% of row f0_code32_spread (open). At slow_cold, 95 C, the
+nominal part and every sample found no operating point by Newton's method, where the kit's npn13G2
+card at wcs leaves it a basin of a few millivolts; bench ``trim`` measured them by seven small tones
+on a transient held at the state that a ``.dc`` sweep of the temperature reaches, within 0.001% of
+the ``.ac`` where both run (note "No
+operating point of the trimmed part at ss and 95 C").
 
 f0 against code
 ---------------
@@ -204,7 +206,8 @@ Drift
 .. image:: plots/drift.png
 
 f0 of the trimmed part at -40, 27 and 95 C against its value at 27 C, at each corner's own supply
-(bench ``trim``, extracted). The rppd's +170 ppm/K alone moves f0 by about -170 ppm/K; the rest comes
+(bench ``trim``, extracted; at slow_cold and 95 C from the tones, where the part finds no operating
+point). The rppd's +170 ppm/K alone moves f0 by about -170 ppm/K; the rest comes
 from the transistors. The attempt to cancel it is the record "f0 drift, attempt 1" in ``doc/attempts/``.
 
 Response
@@ -221,16 +224,18 @@ I0 = ILSB (36 + code) spans 0.53 to 1.46 times its code-32 value, so f0 spans 0.
 f0 at code 32 in steps of 1.4% at code 0 to 0.5% at code 63. The spread of rppd and cap_cmim moves
 f0 at code 32 from about 0.82 times its tt value (slow_cold) to 1.24 times (fast_hot), so the span
 is centred on the geometric centre of those ends: with 30 DAC reference units f0 at code 32 is about
-6% above 1.154 MHz at tt, and Rx equals R1 there near code 25, the code that the trim picks.
-The specification places Rx = R1 at code 32; the design gives that up so that fast_hot keeps
-4.84% of span above its f0 and slow_cold 4.48% below (rows trim_span_up and trim_span_down,
-3% each).
+6.5% above 1.154 MHz at tt, and Rx equals R1 there near code 24, the code that the trim picks.
+The specification places Rx = R1 at code 32, with I0 about 2.0 uA; the design gives that up (2.24
+uA at code 32) so that fast_hot keeps 3.98% of span above its f0 and slow_cold 4.54% below (rows
+trim_span_up and trim_span_down, 3% each). With the 34 reference units of the invariant, f0 at code
+63 at slow_cold would be about 1.135 MHz, 1.6% short of 1.154 MHz before mismatch. ``signoff/pending``
+lists the invariant as unmet (key ``invariant_rx_r1_code32``).
 
 The production trim measures f0 once, at code 32, 2.5 V and 27 C, and returns the code whose
 f0(32) sqrt((36 + code) / 68) lies nearest 1.154 MHz (``argontone.trim.production_code``). For
-example, at tt the part measures 1.2220 MHz at code 32. The law predicts 1.1479 MHz (-0.53%) at
-code 24 and 1.1574 MHz (+0.29%) at code 25, so the trim returns 25. Measured at code 25, 2.5 V and
-27 C, f0 is then 0.30% above 1.154 MHz (bench ``trim``, extracted, the whole ``signoff run signoff/argon_tone.toml`` of this landing). The law's own error
+example, at tt the part measures 1.2290 MHz at code 32. The law predicts 1.1448 MHz (-0.80%) at
+code 23 and 1.1545 MHz (+0.04%) at code 24, so the trim returns 24. Measured at code 24, 2.5 V and
+27 C, f0 is then 0.13% above 1.154 MHz (bench ``trim``, extracted, the whole ``signoff run signoff/argon_tone.toml`` of this landing). The law's own error
 and half a step, at most 0.7% near the top of the span, make up the rest of the ±2% of row
 f0_trimmed.
 
@@ -281,8 +286,8 @@ Area
      - Area (um2)
      - Source
    * - ``cccii``, drawn
-     - 7458
-     - its layout, 76.85 x 96.78 um
+     - 7489
+     - its layout, 71.63 x 104.28 um
    * - C1, C2 and R1
      - 41500
      - estimate

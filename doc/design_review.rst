@@ -177,10 +177,9 @@ README and in the notes under ``doc/failures``.
        (the ratio's sigma over temperature 0.28% to 0.14% in the PTAT alone) and the pair 8 to 96
        emitters. The coefficient of I0 was worked through and not built (record "f0 drift,
        attempt 1").
-     - rows f0_drift_mismatch_slow_cold and f0_drift_mismatch_fast_hot (8 samples each; four
-       samples at slow_cold find no operating point at 95 C, where the kit's npn13G2 card leaves
-       Newton's method a basin of a few mV, and stand open), f0_drift_mismatch, f0_drift_stretch
-       (stretch, open)
+     - rows f0_drift_mismatch_slow_cold and f0_drift_mismatch_fast_hot (8 samples each; at
+       slow_cold every sample is measured at 95 C, by tones where Newton's method fails, finding
+       F1), f0_drift_mismatch, f0_drift_stretch (stretch, open)
    * - E2
      - fast_hot trimmed to codes 0 to 4 and a part misses +2% once f0 at code 32 is 4.0% above
        nominal, while mismatch spread f0 at code 32 with a sigma near 2.0%.
@@ -199,8 +198,8 @@ README and in the notes under ``doc/failures``.
        schematic's.
      - medium
      - Inner nets join their tracks on local Metal4 risers, the switches sit beside the devices
-       they park; the core's wiring is 374 fF in all and f0 at code 32 is 0.58% above the
-       schematic's at tt.
+       they park, and the channel orders give ``level`` neighbours that do not lag it; the core's
+       wiring is 486 fF in all and f0 at code 32 is 0.24% above the schematic's at tt.
      - row x_port_phase of ``signoff/cccii.toml`` (the X-port phase at 1.154 MHz on the extracted
        core), the README's comparison of the two cores
    * - E4
@@ -215,8 +214,7 @@ README and in the notes under ``doc/failures``.
        rows on the extracted core but take f0_code32_spread to 1.18%, and with an 11u/4u mirror to
        1.26%, and are not landed.
      - row npn_vce_least (the least VCE of the loop and cascode NPNs of the trimmed part at -40,
-       27 and 95 C, every corner and supply; open at slow_cold, 0.215 V at 2.3 V and 0.239 V at
-       2.5 V), npn_vce_enable_rise
+       27 and 95 C, every corner and supply; met since finding F2), npn_vce_enable_rise
    * - E5
      - The NMOS sinks were called a 3 x 3 common-centroid array, but ``Nz`` sat a third of a
        pitch off centre.
@@ -224,3 +222,65 @@ README and in the notes under ``doc/failures``.
      - 18 half units in three rows, point-symmetric; the layout script stops if any sink's
        centroid lies more than 10 nm off the array's centre.
      - ``make layout``, LVS of ``signoff/cccii.toml``
+
+Review of the complete circuit
+------------------------------
+
+The landing with the model, the control logic through OpenROAD and the datasheet was read as
+built. Its findings, and what the landing after it changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Samples 1, 2, 4 and 7 of 8 at slow_cold and 2.3 V found no operating point at 95 C, so half
+       of the drift with mismatch there was unmeasured; the nominal part drifted 2.59% at 2.3 V
+       against 2.19% at 2.5 V.
+     - high
+     - The headroom of F2. Where Newton's method still finds no operating point at 95 C (the
+       nominal part at slow_cold and all eight samples there, on the extracted core), bench ``trim``
+       takes the part to 95 C by a ``.dc`` sweep of the temperature and measures it by seven small
+       tones on a transient held at that state and a bandpass fitted to them, within 0.001% of the
+       ``.ac`` where both run (note "No operating point of
+       the trimmed part at ss and 95 C"). The nominal drift at slow_cold is 2.31, 2.35 and 2.36%
+       at 2.3, 2.5 and 2.7 V.
+     - rows f0_drift_mismatch_slow_cold and f0_trimmed_mismatch_slow_cold, every sample measured
+   * - F2
+     - The least NPN VCE was 0.215 V at slow_cold, 2.3 V and 95 C, and 0.207 V with mismatch.
+     - high
+     - The Z mirror's room: its input and output at 6.5u/2u, the shift at 12u/0.4u, the
+       cascode-limit follower at 2.5u/1.5u; the NMOS sinks at 16u/8u units for the spread of f0,
+       the input collector's cascode gate on ``level`` (record "Least NPN VCE, attempt 6").
+       0.291 V nominal, 0.278 V with mismatch at slow_cold. f0_code32_spread is 1.049%
+       against 1.0% and stays open: the PTAT pair's share needs more emitters than its loop allows.
+     - rows npn_vce_least and npn_vce_least_mismatch_slow_cold; f0_code32_spread (open)
+   * - F3
+     - The Z-mirror output cascode was in triode at slow_cold (VSD 0.145 V against VDsat 0.177
+       V), its gate one VBE below the mirror gate.
+     - medium
+     - The cascode, 36u/0.4u, has its gate on the mirror gate at the shift's current density, so
+       its source sits at the mirror input's potential and the two mirror devices see the same VSD.
+       Its margin is 0.540 V or more; α is 0.9935 to 0.9953 over the corners, against 0.9939 to
+       0.9983 before.
+     - row z_cascode_margin (VSD less VDsat at -40, 27 and 95 C, every corner and supply)
+   * - F4
+     - The PTAT pair was 1:12, and the planted fault ``ptat_pair_ratio`` called the specified 1:8 a
+       slip.
+     - medium
+     - A 1:8 pair of 12 and 96 emitters with RP at 104.5 um; its emitter term is 0.147 against
+       0.148. The planted fault is RP left at the 1:12 pair's length (``ptat_resistor_length``).
+       16 and 128 emitters would give 0.128 but left the loop 49.7 degrees of margin at tt and no
+       operating point by Newton's method at fast_hot.
+     - row vref_level catches the fault; loop_phase_margin, startup
+   * - F5
+     - The invariant "Rx equals R1 at code 32, I0 about 2.0 uA" was given up and not listed.
+     - medium
+     - Listed in ``signoff/pending`` under its own key with the analysis; the datasheet says the
+       same.
+     - ``signoff/pending``, key ``invariant_rx_equals_r1``

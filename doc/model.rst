@@ -101,33 +101,33 @@ Fitted figures at each corner's own temperature, at code 32, from the runs below
      - slow_cold, -40 C
      - fast_hot, 95 C
    * - PTAT current into the DAC (uA)
-     - 1.021
-     - 0.720
+     - 1.020
+     - 0.719
      - 1.389
    * - I0 at code 32 (uA), LSB (nA)
-     - 2.314, 34.04
+     - 2.314, 34.03
      - 1.631, 23.99
-     - 3.150, 46.33
+     - 3.150, 46.32
    * - R1 (kOhm), C1 = C2 (pF)
      - 6.496, 30.04
      - 7.076, 33.03
      - 5.926, 27.05
    * - rho, Rx (kOhm), Lx (uH)
-     - 1.037, 5.796, -0.88
-     - 1.025, 6.308, -0.69
-     - 1.046, 5.269, -0.93
+     - 1.025, 5.754, -1.06
+     - 1.013, 6.278, -2.64
+     - 1.034, 5.227, -0.32
    * - alpha, tau_alpha (ns)
-     - 0.9968, 4.52
-     - 0.9949, 4.93
-     - 0.9968, 4.28
+     - 0.9947, 6.07
+     - 0.9943, 6.50
+     - 0.9957, 5.77
    * - beta, tau_beta (ns)
-     - 0.9950, 1.59
-     - 0.9946, 1.80
-     - 0.9952, 1.40
+     - 0.9954, 2.37
+     - 0.9953, 2.68
+     - 0.9954, 2.08
    * - Z output resistance (MOhm)
-     - 12.1
-     - 14.1
-     - 8.9
+     - 7.8
+     - 9.3
+     - 6.4
    * - buffer gain, pole (MHz)
      - 0.962, 17.0
      - 0.959, 16.2
@@ -153,19 +153,19 @@ is the peak of ``|H|`` from IN to OUT on both. The figures come from the model b
      - Error
    * - tt, 27 C
      - 0 / 32 / 63
-     - 0.8884 / 1.2220 / 1.4719
-     - 0.8896 / 1.2241 / 1.4761
-     - +0.14% / +0.17% / +0.29%
+     - 0.8948 / 1.2290 / 1.4754
+     - 0.8934 / 1.2271 / 1.4753
+     - -0.15% / -0.16% / -0.01%
    * - slow_cold, -40 C
      - 0 / 32 / 63
-     - 0.7427 / 1.0214 / 1.2302
-     - 0.7440 / 1.0230 / 1.2338
-     - +0.18% / +0.16% / +0.29%
+     - 0.7468 / 1.0229 / 1.2292
+     - 0.7456 / 1.0224 / 1.2300
+     - -0.17% / -0.04% / +0.07%
    * - fast_hot, 95 C
      - 0 / 32 / 63
-     - 1.0829 / 1.4893 / 1.7919
-     - 1.0842 / 1.4918 / 1.7967
-     - +0.12% / +0.16% / +0.27%
+     - 1.0923 / 1.5017 / 1.8019
+     - 1.0904 / 1.4983 / 1.7997
+     - -0.17% / -0.23% / -0.12%
 
 The block runs themselves hold the whole circuit closer than that. At tt and code 32, from 0.9 to
 1.5 MHz, the conveyor's and the buffer's responses give the whole circuit's X over Y within 0.04%
@@ -199,7 +199,7 @@ and at -40, 27 and 95 C to ``doc/maps.csv``, draws ``doc/maps_f0.png`` with the 
 at the three compared codes, and runs the production trim (``argontone/trim.py``) over each map into
 ``doc/maps_trim.csv``. The maps are at each corner's own supply. The production trim takes f0 at
 code 32 and 27 C from the map, and the error and the drift are then read from the map at the
-trimmed code. The figures below are from the same whole run and are the model's, not the
+trimmed code. The figures below are from ``make maps`` on this landing's tree and are the model's, not the
 transistors'. ``python3 -m argontone.model_maps FOLDER DESCRIPTION`` draws them from model runs
 elsewhere than ``build/model_runs``.
 
@@ -217,25 +217,25 @@ elsewhere than ``build/model_runs``.
      - Drift, -40 to 95 C
    * - tt
      - 2.5
-     - 1.2241
+     - 1.2271
      - 24
-     - 1.1497
-     - -0.37%
-     - 1.76% (95 C)
+     - 1.1532
+     - -0.07%
+     - 1.89% (95 C)
    * - slow_cold
      - 2.3
-     - 1.0043
+     - 1.0041
      - 54
-     - 1.1528
-     - -0.10%
-     - 2.92% (95 C)
+     - 1.1519
+     - -0.18%
+     - 2.22% (95 C)
    * - fast_hot
      - 2.7
-     - 1.5157
+     - 1.5238
      - 3
-     - 1.1456
-     - -0.73%
-     - 1.47% (95 C)
+     - 1.1532
+     - -0.07%
+     - 1.56% (95 C)
 
 These are not the trim rows, which trim at 2.5 V on the transistors (bench ``trim``). The model's
 maps were not run at 2.5 V at slow_cold and fast_hot.

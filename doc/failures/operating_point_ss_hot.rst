@@ -142,9 +142,68 @@ nine tones of 0.5 mV from 0.65 to 1.85 MHz, from 25 us after a power-up, read ov
 a fit that took out the output's drift. |H| came out 0.16 to 0.73% above the .ac's, the error
 falling with frequency, which by its slope would move the peak by about 0.6%: the output was still
 settling by 0.2 mV there. A 5 ns step limit moved the phases by 0.01 to 0.04 deg against 2 ns, and
-the runs took 5 and 7 minutes. The method was dropped.
+the runs took 5 and 7 minutes. The method was dropped then, and taken up again below.
 
 What was tried before the cause was found, each in a copy of the tree: the PTAT pair back at 4
 against 32 emitters, the single follower at the pull-up cascode's base, and a .dc sweep of the
 temperature from 27 to 95 C followed by Newton's method at 95 C. None helped, since none touched the
 card's behaviour above 92 C.
+
+Tones from the power-up state
+-----------------------------
+
+With the headroom of the conveyor restored (record "Least NPN VCE, attempt 6") and the PTAT pair at
+1:8, a trim run at slow_cold on the schematic (``signoff sim signoff/argon_tone.toml trim --corner
+slow_cold --schematic --samples 8``) still found no operating point at 95 C for mismatch samples 2, 3
+and 8 and for the nominal part at 2.7 V, after every attempt above. Three more ways were run on
+the decks of sample 2, with ngspice in a scratch folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way
+     - Result
+   * - ngspice's transient op for 30 us with a 5 us ramp of every source, from 0 V
+     - NaN on every node, also on the nominal part at 2.3 V, whose ``.ac`` converges
+   * - a transient with ``uic`` from the power-up state's nets
+     - timestep too small at once, in a small-side PTAT NPN: the devices' inner nodes start at 0 V
+   * - a transient with that state as ``.ic`` and no ``uic``
+     - its operating point, with every net held, converges in seconds, and the transient runs
+
+So the trim bench now measures such a part without an operating point of its own. At 95 C, where
+Newton's method fails from the 27 C state, the part is taken to 95 C by a ``.dc`` sweep of the
+temperature (about 25 s; a power-up at 95 C takes about 90). That state is held by ``.ic`` while the
+transient's operating point solves the devices' inner nodes; the holds are then released, seven
+tones of 1 mV at 0.85 to 1.15 times 1.154 MHz (harmonics 17 to 23 of a twentieth of it, with
+Schroeder's phases) ride on the input for 8 us, and the output is read over one period of the base,
+17.3 us, in steps of a 4000th of it. A second-order bandpass behind one pole is fitted to the seven
+complex responses, and f0 and the gain are read from the fitted response as from an ``.ac`` sweep
+(``measure.bandpass_from_tones``). Where the sweep fails, or at another temperature where a power-up's
+operating point fails, the same runs from the power-up state. The phases are what make this work
+where the earlier try failed: the magnitude alone changes by 1% over the seven tones, while the phase
+turns by 17 degrees.
+
+Checks, each in a scratch folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - the fit on the ``.ac`` sweeps of four parts at slow_cold (nominal at 2.3 V, samples 1, 5, 7),
+       read at the seven tones
+     - f0 +0.021 to +0.028% from the sweep's peak at 95 C, +0.007 to +0.011% at 27 C, -0.004 to
+       -0.002% at -40 C; misfit 3e-5
+   * - the tones on sample 1 at slow_cold, 2.3 V and 95 C, where the ``.ac`` converges, from its
+       power-up state, at reltol 1e-4, 1e-5 and 1e-6
+     - 1.113710 against 1.113719 MHz (-0.001%), gain 0.69867 against 0.69874, misfit 5.8e-5, in
+       78 to 82 s; with steps of an 8000th of the base, +0.025 to +0.030% in 130 to 137 s
+   * - the same with 5 mV tones in phase at t = 0, 5 us of settling and reltol 1e-4
+     - misfit 1e-3, refused; 0.45 mV at the output off the tones
+   * - sample 2 at 95 C, whose ``.ac`` finds no operating point
+     - 1.12158 MHz, gain 0.70392, misfit 4.5e-5 (steps of an 8000th)
+
+A part measured so prints "no operating point; f0 ... from tones in a transient" on the bench's
+log. The stepping attempts are no longer tried after a power-up: from the power-up state Newton's
+method alone is tried, then the tones. In the trim run above those attempts had taken 3 to 5
+minutes each.

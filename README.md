@@ -26,48 +26,57 @@ process corners, so at tt Rx equals R1 near code 25, not at code 32 (datasheet, 
 
 The figures below come from one whole `signoff run signoff/argon_tone.toml` of this landing's tree
 on this machine (8 cores): tt (2.5 V, 27 C), slow_cold (ss, 2.3 V, -40 C, wcs passives and HBTs) and
-fast_hot (ff, 2.7 V, 95 C, bcs), with every mismatch sample. The run took 26 minutes; its spec check
-took 22 minutes (1348 s) and passed 41 of 45 items. Every whole-circuit row simulates `cccii`
-extracted from its layout and the other blocks from their schematics, which signoff labels "on the
-schematic".
+fast_hot (ff, 2.7 V, 95 C, bcs), with every mismatch sample. The run took 35 minutes and 248
+CPU-minutes; its spec check took 1993 s and passed 45 of 47 items, and the two that failed, rows
+f0_code32_spread and vref_impedance, stand in `signoff/pending`. After that run, rows vref_level
+and vref_level_mismatch_slow_cold moved from bench `references` to the short bench `vref_dc`, which
+gives the same VREF to six digits at the three corners and in the eight slow_cold samples (`signoff
+sim signoff/argon_tone.toml vref_dc`, schematic). Every
+whole-circuit row simulates `cccii` extracted from its layout and the other blocks from their
+schematics, which signoff labels "on the schematic".
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| main_tt, main: gain of the whole-circuit tone at code 32 | 0.50 to 0.75 | 0.638 to 0.658 | met |
-| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.83% to +0.32% | met |
-| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.49% to 2.59% (slow_cold, 2.3 V) | met |
-| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.545 to 0.721 | met |
-| f0_trimmed_mismatch, f0_drift_mismatch: 10 samples at tt | ±2%, 3% | -0.51% to +0.39%, 1.47% to 2.09% | met |
-| f0_trimmed_mismatch_fast_hot, f0_drift_mismatch_fast_hot: 8 samples | ±2%, 3% | -0.68% to +0.62%, 1.08% to 1.83% | met |
-| f0_trimmed_mismatch_slow_cold, f0_drift_mismatch_slow_cold: 8 samples | ±2%, 3% | -0.38% to -0.24%, 2.36% to 2.81% in 4 samples | 4 samples unmeasured |
-| f0_code32_spread: sigma/mean of f0 at code 32, 10 samples at tt | 1.0% | 0.86% | met |
-| trim_span_up, trim_span_down: f0 at code 32 may move before the ideal code leaves 0 to 63 | 3% | 4.84% (fast_hot), 4.48% (slow_cold) | met |
-| trim_low, trim_high: f0 at codes 0 and 63 over code 32 | 0.78, 1.18 | 0.7271, 1.2031 to 1.2045 | met |
-| trim_monotonic, trim_step: steps between adjacent codes | 0%, 1.5% | 0.496% to 1.388% | met |
+| main_tt, main: gain of the whole-circuit tone at code 32 | 0.50 to 0.75 | 0.639 to 0.659 | met |
+| f0_trimmed: f0 after the trim, at 2.3, 2.5 and 2.7 V | ±2% | -0.85% to +0.15% | met |
+| f0_drift: -40 to 95 C at the trimmed code | 3% | 1.53% to 2.36% (slow_cold, 2.7 V) | met |
+| gain_f0: gain at f0 after the trim, -40 to 95 C | 0.50 to 0.75 | 0.546 to 0.721 | met |
+| f0_trimmed_mismatch, f0_drift_mismatch: 10 samples at tt | ±2%, 3% | -0.15% to +0.61%, 1.74% to 2.19% | met |
+| f0_trimmed_mismatch_fast_hot, f0_drift_mismatch_fast_hot: 8 samples | ±2%, 3% | -0.50% to +0.65%, 1.29% to 1.84% | met |
+| f0_trimmed_mismatch_slow_cold, f0_drift_mismatch_slow_cold: 8 samples | ±2%, 3% | -0.88% to -0.57%, 2.12% to 2.52% | met |
+| f0_code32_spread: sigma/mean of f0 at code 32, 10 samples at tt | 1.0% | 1.049% | missed, three recorded attempts |
+| trim_span_up, trim_span_down: f0 at code 32 may move before the ideal code leaves 0 to 63 | 3% | 3.98% (fast_hot), 4.54% (slow_cold) | met |
+| trim_low, trim_high: f0 at codes 0 and 63 over code 32 | 0.78, 1.18 | 0.7302, 1.1999 to 1.2017 | met |
+| trim_monotonic, trim_step: steps between adjacent codes | 0%, 1.5% | 0.487% to 1.387% | met |
 | dac_dnl: 30 mismatch samples at tt | 0.5 LSB | 0.287 LSB | met |
 | dac_dnl_corners: DNL without mismatch at every corner | 0.5 LSB | 0.0004 LSB | met |
-| startup, i0_vddd_off | 1%, 10 nA | 0.145%, 0.0001 nA | met |
+| startup, i0_vddd_off | 1%, 10 nA | 0.150%, 0.0001 nA | met |
 | supply_current: codes 32 and 63, tt | 100 uA | 88.8 and 98.7 uA | met |
-| npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.4476, 1.4465 (fast_hot), 0.670 V | met |
-| npn_vce_least: loop and cascode NPNs of the trimmed part | 0.25 V | 0.215 V (slow_cold, 2.3 V, 95 C) | unmet at slow_cold, five recorded attempts |
-| z_mirror_vsd: Z-mirror input of the trimmed part | 0.30 V | 0.323 V (fast_hot, -40 C) | met |
-| stability, loop_phase_margin | 20%, 50 deg | 14.2%, 55.1 deg (fast_hot) | met |
-| vref_level, vref_level_mismatch_slow_cold (8 samples) | 1.05 to 1.10 V | 1.074 to 1.079 V, 1.069 to 1.091 V | met |
+| npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.4801, 1.4167 (fast_hot), 0.670 V | met |
+| npn_vce_least: loop and cascode NPNs of the trimmed part | 0.25 V | 0.291 V (fast_hot, 2.3 V, -40 C) | met |
+| npn_vce_least_mismatch_slow_cold: the same, 8 samples | 0.25 V | 0.278 V (sample 8, -40 C) | met |
+| z_mirror_vsd: Z-mirror input of the trimmed part | 0.30 V | 0.318 V (fast_hot, -40 C) | met |
+| z_cascode_margin: VSD less VDsat of the Z-mirror output cascode | 0.1 V | 0.540 V (slow_cold, 2.3 V, 95 C) | met |
+| stability, loop_phase_margin | 20%, 50 deg | 14.2%, 52.6 deg (fast_hot) | met |
+| vref_level, vref_level_mismatch_slow_cold (8 samples) | 1.05 to 1.10 V | 1.074 to 1.078 V, 1.069 to 1.087 V | met |
 | vref_impedance | 100 Ohm | 101.8 Ohm (slow_cold) | missed, three recorded attempts |
-| conveyor_rx | 0.95 to 1.10 | 1.031 to 1.051 | met |
+| conveyor_rx | 0.95 to 1.10 | 1.028 to 1.046 | met |
 | buffer_pole, buffer_gain, buffer_current | 17 MHz, 0.9, 8 uA | 18.7 MHz, 0.959, 10.4 uA (slow_cold) | met |
-| model_f0: the Verilog-A model against the transistors, codes 0, 32 and 63 | 2% | 0.12% to 0.29% | met |
+| model_f0: the Verilog-A model against the transistors, codes 0, 32 and 63 | 2% | 0.01% to 0.23% | met |
 | ctrl_bench, ctrl_unknowns | 0, 0 | 0, 0 | met |
 | ctrl_setup_slow, ctrl_setup_fast, ctrl_hold_slow, ctrl_hold_fast, ctrl_routed | 0 ns, 0 | 4.96, 5.46, 0.34, 0.17 ns, 0 | met |
-| thd, f0_drift_stretch (stretch) | 1%, 1.5% | 4.27% to 5.00%, up to 2.59% | unmet |
+| thd, f0_drift_stretch (stretch) | 1%, 1.5% | 4.29% to 5.07%, up to 2.36% | unmet |
 
-The three planted faults (the PTAT pair left at 1:8, the DAC's bits one unit short, and the enable
-replicated five times in the RTL) are caught in the same run (faults, 3 of 3), by rows vref_level,
-dac_dnl_corners and ctrl_bench. In four of the eight mismatch samples at slow_cold the trimmed part
-finds no operating point at 95 C: above about 92 C the kit's npn13G2 card at wcs leaves ngspice's
-Newton method a basin of a few millivolts (the note "No operating point of the trimmed part at ss
-and 95 C"). Those four samples ran about 8 minutes each, most of it in failing attempts, and they
-end the spec check. Every open item, with its reason, is in `signoff/pending`, which CI prints.
+The three planted faults (RP left at the length of a 1:12 pair, the DAC's bits one unit short,
+and the enable replicated five times in the RTL) are caught in the same run (faults, 3 of 3), by
+rows vref_level, dac_dnl_corners and ctrl_bench. At slow_cold the trimmed part finds no operating
+point at 95 C by Newton's method, in the nominal part at each supply and in all eight mismatch
+samples: above about 92 C the kit's npn13G2 card at wcs leaves ngspice's Newton method a basin of a
+few millivolts. Bench `trim` then takes the part to 95 C by a `.dc` sweep of the temperature and
+measures it without an operating point, by seven small tones on a transient held at that state and
+a bandpass fitted to their responses, which lies within 0.001% of the `.ac` where both run (the
+note "No operating point of the trimmed part at ss and 95 C"). Every open item, with its reason, is in
+`signoff/pending`, which CI prints.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its conditions, f0 against code at
 each corner, drift over temperature, noise, area and the production trim.
@@ -88,7 +97,7 @@ each corner, drift over temperature, noise, area and the production trim.
 
 | Block | File | Function |
 |---|---|---|
-| ptat | `ip/ptat.spice` | npn13G2 1:12 ΔVBE pair of 8 and 96 unit emitters over rppd, NMOS collector cascodes, cascoded PMOS mirrors, start-up leg |
+| ptat | `ip/ptat.spice` | npn13G2 1:8 ΔVBE pair of 12 and 96 unit emitters over rppd, NMOS collector cascodes, cascoded PMOS mirrors, start-up leg |
 | vref | `ip/vref.spice` | VBE plus PTAT reference at 1.08 V with a low-impedance follower; the return of R1 |
 | dac | `ip/dac.spice` | 36 fixed and 63 binary cascoded NMOS unit sources steered to I0 or a dump node |
 | cccii | `ip/cccii.spice` | class-A CCCII+ of npn13G2 devices with its I0 mirror and the cascoded Z mirror |
@@ -103,8 +112,10 @@ each corner, drift over temperature, noise, area and the production trim.
 `cccii`, the conveyor with its I0 mirror and power-down switches, is drawn by `layout/cccii.tcl`, a
 Magic script that places the kit's devices (the npn13G2 is the kit's fixed cell) and wires them on
 Metal2 to Metal4. `make layout` writes `build/layout/cccii.gds`. Each inner net joins its tracks on
-a local Metal4 riser, and only the ports and supplies run on the trunks east of the rows. Every
-power-down switch sits beside the device it parks. The loop NPNs sit in one row in one orientation,
+a local Metal4 riser, and only the ports and supplies run on the trunks east of the rows. Where the
+floorplan asks, a channel's tracks run in a given order, so that `level`, the loop's most sensitive
+net, runs beside nets that do not lag it (note "Coupling into level, not its load, lagged the loop"
+in `doc/failures/`). Every power-down switch sits beside the device it parks. The loop NPNs sit in one row in one orientation,
 in an order that cancels a linear gradient, between the Z-mirror shift NPN and the cascode NPN,
 which stand at the row's ends in place of dummies (an npn13G2 with no current keeps ngspice from the
 whole circuit's operating point; see `doc/failures/`). The I0 mirror is common-centroid about its
@@ -116,15 +127,15 @@ The script stops if one does not.
 
 | Figure | Value |
 |---|---|
-| Size | 76.85 x 96.78 um |
-| Area | 7458 um2 |
+| Size | 71.63 x 104.28 um |
+| Area | 7489 um2 |
 | DRC, the kit's KLayout deck | no violation |
-| LVS | 39 devices and 8 ports match |
-| Extracted wiring | 373.6 fF, capacitance only |
-| conveyor_rx, extracted, tt / slow_cold / fast_hot | 1.042 / 1.031 / 1.051 (0.95 to 1.10) |
-| x_port_phase, extracted, tt / slow_cold / fast_hot | +0.291 / +0.347 / +0.177 deg (-0.4 to 0.4; the schematic gives +0.042 / +0.108 / -0.070) |
+| LVS | 46 devices and 8 ports match |
+| Extracted wiring | 485.7 fF, capacitance only |
+| conveyor_rx, extracted, tt / slow_cold / fast_hot | 1.038 / 1.028 / 1.046 (0.95 to 1.10) |
+| x_port_phase, extracted, tt / slow_cold / fast_hot | -0.050 / -0.186 / -0.065 deg (-0.4 to 0.4; the schematic gives -0.039 / -0.169 / -0.059) |
 
-These come from `signoff run signoff/cccii.toml -j 1` (SIGNOFF PASS) on this layout before the whole run, which also plants the
+These come from `signoff run signoff/cccii.toml -j 2` (SIGNOFF PASS) on this layout before the whole run, which also plants the
 layout fault `tests/faults/cccii_mirror_output.patch` and sees LVS catch it. Its bench keeps the
 kit's self-heating on the extracted npn13G2. Every row of `signoff/argon_tone.toml` simulates
 `cccii` extracted from the same layout. The extraction writes each npn13G2 with `nx` alone, so each
@@ -139,12 +150,13 @@ and moves f0 up. At code 32, tt, 2.5 V and 27 C, from `signoff sim signoff/argon
 
 | Core | f0 | Q | Gain at f0 |
 |---|---|---|---|
-| schematic | 1.2147 MHz | 0.4654 | 0.6652 |
-| extracted | 1.2218 MHz | 0.4657 | 0.6675 |
+| schematic | 1.2262 MHz | 0.4641 | 0.6686 |
+| extracted | 1.2292 MHz | 0.4639 | 0.6690 |
 
-The extracted core lies 0.58% above its schematic. With the loop nets on the east trunks the first
-drawing gave 3.0% (1.2479 against 1.2119 MHz), mostly from `level` (87 fF, now 20.9 fF) and
-`z_cascode_gate` (70 fF, now 17.6 fF). Row x_port_phase holds that lag on the drawn core.
+The extracted core lies 0.24% above its schematic. With the loop nets on the east trunks the first
+drawing gave 3.0% (1.2479 against 1.2119 MHz), mostly from `level` (87 fF, now 24.0 fF) and the
+shift NPN's emitter (70 fF; `shift_foot` now has 14.0 fF). Row x_port_phase holds that lag on the
+drawn core.
 
 ## Documents
 
@@ -157,7 +169,7 @@ drawing gave 3.0% (1.2479 against 1.2119 MHz), mostly from `level` (87 fF, now 2
 | Headroom of the conveyor: node voltages and every NPN's VCE at slow_cold and fast_hot | `doc/headroom.rst` |
 | Crossings: each block at four corners beyond the specification's | `doc/crossings.rst` |
 | Distortion at f0: the analysis of the stretch THD row | `doc/thd.rst` |
-| Recorded attempts on rows vref_impedance, npn_vce_least and f0_drift_stretch | `doc/attempts/` |
+| Recorded attempts on rows vref_impedance, npn_vce_least (and f0_code32_spread) and f0_drift_stretch | `doc/attempts/` |
 | Design failures, each with its cause and fix | `doc/failures/` |
 
 ## Using it
@@ -209,7 +221,7 @@ and `reset`), as the schematic has it: the extracted core writes its npn13G2 wit
 | Bench | Kind | Figures | Rows |
 |---|---|---|---|
 | `tone` | deck `bench/tone.sp`, transient with `argontone.post tone` | gain | main_tt, main |
-| `trim` | command `argontone.trim_bench` | f0_code32_hz, f0_error_pct, gain, drift_pct, z_input_vsd, npn_vce_min, span_up_pct, span_down_pct | f0_trimmed, f0_drift, f0_drift_stretch, gain_f0, z_mirror_vsd, npn_vce_least, trim_span_up, trim_span_down, f0_code32_spread and the mismatch rows |
+| `trim` | command `argontone.trim_bench`, .ac of the trimmed part at -40, 27 and 95 C; tones in a transient where no operating point converges | f0_code32_hz, f0_error_pct, gain, drift_pct, z_input_vsd, z_cascode_margin, npn_vce_min, span_up_pct, span_down_pct | f0_trimmed, f0_drift, f0_drift_stretch, gain_f0, z_mirror_vsd, z_cascode_margin, npn_vce_least, trim_span_up, trim_span_down, f0_code32_spread and the mismatch rows |
 | `sweep` | command `argontone.sweep_bench`, .ac at each of the 64 codes from one power-up | ratio_code0, ratio_code63, step_min_pct, step_max_pct | trim_low, trim_high, trim_monotonic, trim_step |
 | `dac` | deck `bench/dac.sp`, the DAC alone, 64 operating points | dnl_max_lsb, inl_max_lsb, i0_code32_ua | dac_dnl, dac_dnl_corners |
 | `startup` | deck `bench/startup.sp`, four transients from 0 V | i0_error_pct, i0_off_na | startup, i0_vddd_off |
@@ -219,7 +231,8 @@ and `reset`), as the schematic has it: the extracted core writes its npn13G2 wit
 | `thd` | command `argontone.thd_bench` | thd_pct | thd |
 | `response` | command `argontone.response_bench`, .ac at code 32 | f0_mhz, gain_f0, bandwidth_mhz, q | none |
 | `headroom` | deck `bench/headroom.sp` | node voltages and VCE of every NPN | none |
-| `references` | deck `bench/references.sp`, ptat and vref | vref_v, vref_zout_ohm, idac_ua | vref_level, vref_level_mismatch_slow_cold, vref_impedance |
+| `references` | deck `bench/references.sp`, ptat and vref: start-up, power-down, steps and output impedance | vref_zout_ohm, idac_ua | vref_impedance |
+| `vref_dc` | deck `bench/vref_dc.sp`, ptat and vref, a 60 us power-up at 20 ns steps | vref_v | vref_level, vref_level_mismatch_slow_cold |
 | `cccii` | deck `bench/cccii.sp` | rx_ratio, alpha, rnode_ohm, z_input_vsd, x_phase_deg, x_reactance_ohm | conveyor_rx; x_port_phase in `signoff/cccii.toml` |
 | `buffer` | deck `bench/buffer.sp` | gain, pole_mhz, follower_ua | buffer_gain, buffer_pole, buffer_current |
 | `levels` | deck `bench/levels.sp`, ctrl, level shifters and vddd_ok | enh_on_v, enh_vddd_off_v | none |
