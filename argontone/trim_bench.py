@@ -15,6 +15,7 @@ state of the .dc sweep to 95 C or of the power-up, and a bandpass fitted to thei
 f0 and the gain.
 """
 
+import functools
 import math
 import os
 import re
@@ -86,10 +87,15 @@ TONE_AMPLITUDE = 1e-3
 TONE_SETTLE = 8e-6
 TONE_POINTS = 4000
 
+# The log line of a part measured by the tones, and its reader for the datasheet's plots
+TONE_REPORT = "{name}: no operating point; f0 {f0:.6g} Hz from tones in a transient, misfit {misfit:.1e}"
+TONE_REPORTED = re.compile(r"^(\S+): no operating point; f0 (\S+) Hz from tones in a transient", re.MULTILINE)
+
 # The scales of a power-up's and a sweep's table, which a state may carry beside its nets
 SCALES = ("time", "temp-sweep")
 
 
+@functools.lru_cache(maxsize=None)
 def cascode_device():
     """The path of the Z-mirror output cascode's MOS model instance in the IP, from the netlist of cccii."""
     text = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
@@ -172,8 +178,9 @@ def response(name, code, vdd, temperature, state=None, state_code=None):
         return ac_deck(name, code, vdd, temperature, nodeset)
 
     if state is not None:
+        at_code = spice.state_at_code(state, state_code, code)
         try:
-            moved = spice.state_at_code(state, state_code, code)
+            moved = at_code
             if temperature in SWEPT_TO:
                 moved = swept_state(name, code, vdd, temperature, moved)
             path = spice.run_from_state(name, moved, deck, [f"{name}.txt"], FROM_ELSEWHERE)[0]
@@ -182,7 +189,7 @@ def response(name, code, vdd, temperature, state=None, state_code=None):
             pass
         if temperature in TONES_FROM_SWEEP:
             try:
-                swept = swept_state(name, code, vdd, temperature, spice.state_at_code(state, state_code, code))
+                swept = swept_state(name, code, vdd, temperature, at_code)
             except spice.SimulationError:
                 swept = None
             if swept is not None:
@@ -245,8 +252,7 @@ def tone_figures(name, code, vdd, temperature, state):
                                   - mean[f"@{cascode_device()}[vdss]"])
     result["npn_vce_min"] = min(mean[f"v({collector})"] - mean[f"v({emitter})"]
                                 for collector, emitter in NPN_NETS.values())
-    print(f"{name}: no operating point; f0 {result['f0']:.6g} Hz from tones in a transient, "
-          f"misfit {result['misfit']:.1e}", file=sys.stderr)
+    print(TONE_REPORT.format(name=name, f0=result["f0"], misfit=result["misfit"]), file=sys.stderr)
     return result
 
 

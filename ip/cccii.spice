@@ -56,7 +56,7 @@ XNcascode_floor VDD ENH cascode_base VSS sg13_hv_nmos w=1u l=2.5u $ weaker lets 
 
 * Z mirror, input one PMOS VSG above the mirror gate
 * The shift is a PMOS diode in its own well, so the input keeps the difference of two overdrives
-* across it. That difference grows with I0 and with heat, from 0.32 V at ff and -40 C to 0.54 V at ss
+* across it. That difference grows with I0 and with heat, from 0.32 V at ff and -40 C to 0.53 V at ss
 * and 95 C, and the pull-up pair and its cascode share what is left above X. The wide input lowers the
 * hot overdrive, and the short shift, whose threshold falls most at ff and cold, keeps 0.3 V there.
 * An NPN shift left only 0.11 V at ff and -40 C, because VBE rises with cold.

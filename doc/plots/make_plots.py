@@ -3,7 +3,6 @@
     python3 doc/plots/make_plots.py [build/signoff/argon_tone/spec]
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from argontone import measure, trim  # noqa: E402
+from argontone import measure, trim, trim_bench  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ("slow_cold", "tt", "fast_hot")
@@ -50,9 +49,9 @@ def response(spec):
 def trimmed_f0(folder, temperature):
     """f0 of the trimmed part from its .ac sweep, or from the tones where the bench measured it so."""
     log = (folder / "command.log").read_text()
-    match = re.search(rf"^trimmed_{temperature}: no operating point; f0 (\S+) Hz from tones", log, re.MULTILINE)
-    if match:
-        return float(match.group(1))
+    for name, f0 in trim_bench.TONE_REPORTED.findall(log):
+        if name == f"trimmed_{temperature}":
+            return float(f0)
     return measure.bandpass(*measure.read_response(folder / f"trimmed_{temperature}.txt"))["f0"]
 
 
