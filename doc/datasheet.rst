@@ -57,7 +57,8 @@ Ports
    * - VDDD
      - supply
      - 1.08 to 1.32 V
-     - Core-logic supply of ``ctrl`` and of the level shifters' inputs
+     - Core-logic supply of ``ctrl`` and of the level shifters' inputs. Must be within its range
+       before VDD starts to ramp.
    * - VSS
      - ground
      -
@@ -148,7 +149,7 @@ means the Verilog-A model fitted in the same run.
      - 5.07%
      - 4.29%
      - extracted, bench ``thd``
-   * - I0 error 20 us after the supply ramp and after EN rises (startup, 1%)
+   * - I0 error 20 us after a 10 us VDD ramp with VDDD already up, and after EN rises (startup, 1%)
      - 0.003%
      - 0.150%
      - 0.0001%
@@ -178,6 +179,9 @@ means the Verilog-A model fitted in the same run.
      - 0.17 / 0.04 / 0.07%
      - 0.17 / 0.23 / 0.12%
      - model against extracted, bench ``model``
+
+With VDDD ramping together with VDD, I0 is not within 1% 20 us after VDD reaches 2.3 V at ss and
+-40 C.
 
 With mismatch, over 10 samples at tt and 8 at each extreme corner: f0 after the trim -0.15 to +0.61%
 at tt, -0.88 to -0.57% at slow_cold and -0.50 to +0.65% at fast_hot, drift 1.74 to 2.19% at tt,

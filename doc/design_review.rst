@@ -284,3 +284,9 @@ built. Its findings, and what the landing after it changed:
      - Listed in ``signoff/pending`` under its own key with the analysis; the datasheet says the
        same.
      - ``signoff/pending``, key ``invariant_rx_equals_r1``
+   * - F6
+     - VDDD ramping with VDD leaves I0 outside 1% 20 us after VDD reaches 2.3 V at ss, -40 C; no
+       document set the order.
+     - medium
+     - Documents: VDDD must be up before VDD ramps.
+     - row startup, VDDD up first

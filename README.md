@@ -50,7 +50,7 @@ schematics, which signoff labels "on the schematic".
 | trim_monotonic, trim_step: steps between adjacent codes | 0%, 1.5% | 0.487% to 1.387% | met |
 | dac_dnl: 30 mismatch samples at tt | 0.5 LSB | 0.287 LSB | met |
 | dac_dnl_corners: DNL without mismatch at every corner | 0.5 LSB | 0.0004 LSB | met |
-| startup, i0_vddd_off | 1%, 10 nA | 0.150%, 0.0001 nA | met |
+| startup: I0 20 us after a 10 us VDD ramp with VDDD already up; i0_vddd_off | 1%, 10 nA | 0.150%, 0.0001 nA | met |
 | supply_current: codes 32 and 63, tt | 100 uA | 88.8 and 98.7 uA | met |
 | npn_vce, npn_vce_enable_rise, npn_vce_power_down | 1.5 V | 1.4801, 1.4167 (fast_hot), 0.670 V | met |
 | npn_vce_least: loop and cascode NPNs of the trimmed part | 0.25 V | 0.291 V (fast_hot, 2.3 V, -40 C) | met |
@@ -90,7 +90,7 @@ each corner, drift over temperature, noise, area and the production trim.
 | TRIM[5:0] | input | VDDD logic | Static trim code |
 | EN | input | VDDD logic | Static enable, high is on |
 | VDD | supply | 2.3 to 2.7 V | Analog supply |
-| VDDD | supply | 1.08 to 1.32 V | Core-logic supply of `ctrl` and the level shifters' inputs |
+| VDDD | supply | 1.08 to 1.32 V | Core-logic supply of `ctrl` and the level shifters' inputs. Must be within its range before VDD starts to ramp. |
 | VSS | ground | | Ground and substrate |
 
 ## Blocks
@@ -200,7 +200,9 @@ Every bench drives IN through 100 Ω, loads OUT with 2 pF and 100 kΩ, takes VDD
 from `{vddd}`, and prints its figures under the names of the rows in `signoff/argon_tone.toml`.
 The whole circuit has no operating point that ngspice finds reliably from zero (the level shifters,
 the VDDD detector and the self-biased references all have more than one state), so every
-whole-circuit run starts from a power-up: both supplies ramp from 0 V with every node at 0 V.
+whole-circuit run starts from a power-up with every node at 0 V. Both supplies ramp from 0 V
+together, except in benches `startup` and `vce`, which ramp VDD alone over 10 us with VDDD at its
+level from the start (or at 0 V in the run of `startup` without VDDD).
 The .ac benches then solve their operating point from the node voltages 30 us after that power-up,
 given as nodesets: every net by Newton's method alone at the configuration's reltol of 1e-4, then
 with ngspice's gmin and source stepping the analog nets alone (the default solver at ngspice's
